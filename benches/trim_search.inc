@@ -1,0 +1,43 @@
+* Control lines: the AC trim search of the plan. Needs the vector vsup (the VDD rail) and the DC
+* sources vt4..vt0 on the TRIM pins, with the circuit in range lp and EN high. For each of the 32 codes
+* one AC point at 24.0 GHz gives the phase of lo against rf; the code nearest 90 degrees is applied at
+* the end (a 33rd pass) and printed as trim_code, with trim_spare (codes to the nearer end) and
+* trim_dev_deg (its distance from 90 degrees).
+let best = 0
+let bestdev = 1e9
+let code = 0
+while code < 33
+  let c = code
+  if code = 32
+    let c = best
+  end
+  let v4 = vsup * floor(c / 16)
+  let v3 = vsup * (floor(c / 8) - 2 * floor(c / 16))
+  let v2 = vsup * (floor(c / 4) - 2 * floor(c / 8))
+  let v1 = vsup * (floor(c / 2) - 2 * floor(c / 4))
+  let v0 = vsup * (c - 2 * floor(c / 2))
+  alter vt4 dc = $&v4
+  alter vt3 dc = $&v3
+  alter vt2 dc = $&v2
+  alter vt1 dc = $&v1
+  alter vt0 dc = $&v0
+  if code < 32
+    ac lin 1 24e9 24e9
+    let phd = 180 / pi * ph(v(xdut.lo) / v(xdut.rf))
+    let dev = abs(phd[0] - 90)
+    echo "trim_search code $&c phase_deg $&phd"
+    if dev < bestdev
+      let bestdev = dev
+      let best = c
+    end
+    destroy
+  end
+  let code = code + 1
+end
+let spare = best
+if 31 - best < spare
+  let spare = 31 - best
+end
+echo "trim_code = $&best"
+echo "trim_spare = $&spare"
+echo "trim_dev_deg = $&bestdev"

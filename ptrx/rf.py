@@ -1,0 +1,53 @@
+"""S-parameters, stability and noise figure (scikit-rf for the two-port algebra)."""
+import numpy as np
+import skrf
+
+K_BOLTZMANN = 1.380649e-23
+T0_K = 290.0                      # the noise figure's reference temperature
+
+
+def network(freq_hz, s, z0=50.0):
+    """A scikit-rf Network from frequencies (Hz) and S of shape (n, 2, 2) or (n,) for one port."""
+    s = np.asarray(s, complex)
+    if s.ndim == 1:
+        s = s.reshape(-1, 1, 1)
+    return skrf.Network(frequency=skrf.Frequency.from_f(np.asarray(freq_hz, float), unit="hz"),
+                        s=s, z0=z0)
+
+
+def s11_from_zin(zin, z0=50.0):
+    """Reflection coefficient of an input impedance against z0."""
+    zin = np.asarray(zin, complex)
+    return (zin - z0) / (zin + z0)
+
+
+def s11_worst_db(freq_hz, s11, band):
+    """Worst (largest) abs(S11) in dB over band (f_lo, f_hi), both ends included."""
+    f = np.asarray(freq_hz, float)
+    m = (f >= band[0] - 1) & (f <= band[1] + 1)
+    if not m.any():
+        raise ValueError("no frequency point inside the band")
+    return float(np.max(network(f[m], np.asarray(s11)[m]).s_db[:, 0, 0]))
+
+
+def mu_factor(s):
+    """Edwards-Sinsky mu of a two-port, S of shape (n, 2, 2):
+    mu = (1 - abs(S11)^2) / (abs(S22 - Delta * conj(S11)) + abs(S12 * S21)); mu > 1 is unconditional."""
+    s = np.asarray(s, complex)
+    s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
+    delta = s11 * s22 - s12 * s21
+    return (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21))
+
+
+def s_from_y(freq_hz, y, z0=50.0):
+    """S of a two-port from its Y matrix (n, 2, 2), through scikit-rf."""
+    return skrf.network.y2s(np.asarray(y, complex), z0=z0)
+
+
+def noise_figure_db(inoise_v2_hz, r_source, temp_k):
+    """Noise figure from the input-referred noise density (V^2/Hz, source resistor included, the source
+    resistor at temp_k as in the simulation): F = 1 + (Sv_in - 4 k temp_k Rs) / (4 k T0 Rs), T0 = 290 K."""
+    sv = np.asarray(inoise_v2_hz, float)
+    src_sim = 4 * K_BOLTZMANN * temp_k * r_source
+    f = 1 + (sv - src_sim) / (4 * K_BOLTZMANN * T0_K * r_source)
+    return 10 * np.log10(f)

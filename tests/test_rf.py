@@ -1,0 +1,44 @@
+"""S-parameters, mu and noise figure on networks whose answer is known in closed form."""
+import numpy as np
+import pytest
+
+from ptrx import rf
+
+
+def test_matched_load_has_no_reflection():
+    f = np.linspace(23.6e9, 24.4e9, 9)
+    s11 = rf.s11_from_zin(np.full(f.size, 50.0 + 0j))
+    assert np.all(np.abs(s11) < 1e-12)
+    assert rf.s11_worst_db(f, s11 + 1e-9, (23.6e9, 24.4e9)) < -150
+
+
+def test_worst_s11_of_a_known_mismatch():
+    """100 ohm on 50 ohm: gamma = 1/3, -9.54 dB."""
+    f = np.linspace(23.6e9, 24.4e9, 5)
+    s11 = rf.s11_from_zin(np.full(f.size, 100.0 + 0j))
+    assert rf.s11_worst_db(f, s11, (23.6e9, 24.4e9)) == pytest.approx(20 * np.log10(1 / 3), abs=1e-6)
+
+
+def test_mu_of_a_matched_attenuator_and_of_an_active_two_port():
+    """A matched 6 dB pad (S11 = S22 = 0, S21 = S12 = 0.5): mu = 1 / 0.25 = 4.
+    A unilateral amplifier (S12 = 0) with S11 = S22 = 0.5: Delta = S11 S22, so
+    mu = (1 - abs(S11)^2) / (abs(S22) (1 - abs(S11)^2)) = 1 / abs(S22) = 2."""
+    pad = np.array([[[0, 0.5], [0.5, 0]]], complex)
+    assert rf.mu_factor(pad)[0] == pytest.approx(4.0)
+    amp = np.array([[[0.5, 0], [3.0, 0.5]]], complex)
+    assert rf.mu_factor(amp)[0] == pytest.approx(2.0)
+
+
+def test_s_from_y_of_a_series_resistor():
+    """A 50 ohm series resistor between two 50 ohm ports: S11 = 1/3, S21 = 2/3."""
+    g = 1 / 50
+    y = np.array([[[g, -g], [-g, g]]], complex)
+    s = rf.s_from_y([1e9], y)
+    assert s[0, 0, 0] == pytest.approx(1 / 3)
+    assert s[0, 1, 0] == pytest.approx(2 / 3)
+
+
+def test_noise_figure_of_a_noiseless_and_a_3db_amplifier():
+    k, t, r = rf.K_BOLTZMANN, rf.T0_K, 50.0
+    assert rf.noise_figure_db(4 * k * t * r, r, t) == pytest.approx(0.0, abs=1e-12)
+    assert rf.noise_figure_db(2 * 4 * k * t * r, r, t) == pytest.approx(10 * np.log10(2))
