@@ -17,6 +17,8 @@ Xdut VDD VDDD VSS VSSD RFIN EN RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RXD pt_rx
 Vrfac rfa 0 dc 0 ac 1
 Brf rfb rfa V = {amp} * sin(2 * pi * 24e9 * time + v(phi))
 Rsrc rfb RFIN 50
+* the input level (dBm) as a node, so that `signoff sim --at pin=..` finds the parameter in use
+Vpin pin_dbm 0 {pin}
 * EN: DC part (high for the search, altered to 0 for the transient) plus the rising edge at t = 0
 Ven_dc en_a 0 dc {vdd}
 Ven_tr EN en_a PWL(0 0 0.1n {vdd})
@@ -34,6 +36,7 @@ set wr_singlescale
 set wr_vecnames
 op
 let vsup = v(vdd_src)
+let vbias_rc = v(xdut.xbias.ns) - v(xdut.xbias.nr)
 let rngsel = v(rngref)
 .include benches/bias_check.inc
 .include benches/trim_search.inc

@@ -26,7 +26,7 @@ Gsrv 0 srv if1 ifr 10m
 Isrv 0 srv dc 0
 * RF: gate (0 off, 1 on) and phase from PWL sources; 40 ns segments as above
 Vgate gate 0 PWL(0 0 39.99n 0 40n 1)
-Vphi phi 0 PWL(0 0 80n 0 120n {2 * pi * 200e6 * 40n} 160n 0)
+Vphi phi 0 PWL(0 0 80n 0 120n {6.283185307 * 200e6 * 40n} 160n 0)
 Vrfac rfa 0 dc 0 ac 1
 Brf rfb rfa V = {amp} * v(gate) * sin(2 * pi * 24e9 * time + v(phi))
 Rsrc rfb RFIN 50
@@ -42,6 +42,7 @@ Crxd RXD VSSD 50f
 set num_threads=1
 op
 let vsup = v(vdd_src)
+let vbias_rc = v(xdut.xbias.ns) - v(xdut.xbias.nr)
 .include benches/bias_check.inc
 .include benches/trim_search.inc
 * amplitude flatness after trim
@@ -55,7 +56,7 @@ destroy
 op
 let isrv = 10m * (v(if1) - v(ifr))
 echo "srv_hold_ua = $&isrv"
-let isrv_a = isrv[0]
+let isrv_a = isrv
 alter gsrv gain = 0
 alter isrv dc = $&isrv_a
 save v(if1)

@@ -11,3 +11,7 @@ Vvssd vssd_src 0 0
 Lvssd vssd_src vssd_l 1n
 Rvssd vssd_l VSSD 0.2
 Lvss VSS 0 50p
+* For the bias check (bias_check.inc): the temperature as a node voltage and the corner's rppd sheet
+* resistance as a control-side parameter.
+Btemp tsense 0 V = temper
+.csparam rsh_c = {rsh_rppd}

@@ -21,10 +21,11 @@ XEN5 ifr enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1       ; en low: ifr to vss
 XD0 ib ib vss vss sg13_lv_nmos w=2u l=1u ng=1               ; ib diode, pin at ~0.55 V; L 1 um for matching
 XMA pb ib vss vss sg13_lv_nmos w=5u l=1u ng=1              ; ~31 uA (CLM at its Vds adds ~20%): 1/16 of the stack current
 XP0 pb pb vdd vdd sg13_lv_pmos w=3u l=0.5u ng=1             ; PMOS diode, 31.25 uA; the unit of every PMOS source here
+XCP pb vdd cap_cmim w=25.8u l=25.8u                         ; 1 pF: holds pb against the 24 GHz swing that XPL's Cgd couples from srv
 * --- replica stack (1/16): sets vrf so the main stack runs at 16 x 31.25 uA = 0.5 mA
 XP1 vrf pb vdd vdd sg13_lv_pmos w=3u l=0.5u ng=1            ; 31.25 uA into the replica stack
-XR2 vrf vlo rm vss sg13_lv_nmos w=0.65u l=0.13u ng=1          ; replica upper FET, 1/16 of XM2
-XR1 rm vrf vss vss sg13_lv_nmos w=0.65u l=0.13u ng=1            ; replica lower FET, gate = its own stack's drain (diode)
+XR2 vrf vlo rm vss sg13_lv_nmos w=0.6u l=0.13u ng=1          ; replica upper FET: 0.6u not 0.5u (1/16), as its drain sits 0.15 V above srv (DIBL at l=0.13u); 0.5u left 85 uA of load excess, 0.6u leaves 7 uA
+XR1 rm vrf vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1            ; replica lower FET, gate = its own stack's drain (diode); scaled with XR2
 XCR vrf vss cap_cmim w=25.8u l=25.8u                        ; 1 pF: vrf stiff at RF, loop compensation
 * --- vlo: a narrow NMOS diode at the unit current
 XP2 vlo pb vdd vdd sg13_lv_pmos w=3u l=0.5u ng=1            ; 31.25 uA
@@ -38,7 +39,7 @@ XPL srv pb vdd vdd sg13_lv_pmos w=48u l=0.5u ng=16           ; load = 16 x XP1 =
 XT1 if1 srv vss vss sg13_lv_nmos w=4u l=0.2u ng=2            ; input device; its Vgs at 156 uA sets srv = if1 DC
 XT2 if1 pb vdd vdd sg13_lv_pmos w=15u l=0.5u ng=5           ; 156 uA (5 x XP0)
 XRF if1 srv vss rppd w=0.5u l=96u b=0                        ; feedback resistor, sets the transimpedance
-XCF srv vss cap_cmim w=6u l=6u                             ; 48 GHz filter at srv
+XCF srv vss cap_cmim w=24u l=24u                            ; 0.9 pF: shunts the 24/48 GHz drain current (0.2 pF left 13 mV p-p at if1); IF pole stays at 110 MHz
 * --- replica IF stage (1/4), no signal: ifr
 XT1R ifr mdr vss vss sg13_lv_nmos w=1u l=0.2u ng=1
 XT2R ifr pb vdd vdd sg13_lv_pmos w=3.75u l=0.5u ng=1
