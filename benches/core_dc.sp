@@ -1,7 +1,7 @@
 PairedTank mixer core alone: operating point, headroom and CW step with ideal 24 GHz drive at rf and lo
 * Figures: the core's operating point (vrf, vlo, stack current, lower-FET Vds headroom, if1, ifr), and
 * if1 with 16 mV peak at rf and lo at phase 90, 80.5 and 99.5 degrees (lo leading rf), srv held at its
-* RF-off value by a bench servo: core_step_mv = if1(80.5 deg) - if1(99.5 deg), core_ped_mv = if1(90) - if1(off).
+* RF-off value by a bench servo; core_noise_if1_mv = rms noise at if1 (RF off), 0.1 MHz..10 GHz; core_step_mv = if1(80.5 deg) - if1(99.5 deg), core_ped_mv = if1(90) - if1(off).
 .include benches/supply.inc
 .param arf = 16m
 Xbias VDD VSS EN ib_lna ib_core ib_lim ib_srv pt_bias
@@ -37,6 +37,14 @@ meas ac f3db when zt = zt3 fall=1
 let zk = zt0 / 1e3
 echo "core_zt_kohm = $&zk"
 destroy
+* output noise at if1 (RF off, srv held), integrated 0.1 MHz to 10 GHz: the mixer, load and IF stage
+noise v(if1) isrv dec 20 1e5 1e10
+setplot noise2
+let nmv = 1e3 * onoise_total
+echo "core_noise_if1_mv = $&nmv"
+setplot noise1
+let sv = onoise_spectrum
+print frequency[0] sv[0] frequency[40] sv[40] frequency[60] sv[60] frequency[80] sv[80] frequency[100] sv[100] frequency[120] sv[120] frequency[140] sv[140] frequency[160] sv[160]
 save v(if1) v(srv)
 tran 20p 80n 0 1p
 meas tran if_off avg v(if1) from=10n to=20n

@@ -7,6 +7,9 @@
 *    0.64 us), 0.70 us, maximum step 1 ps. Saves RXD, if1, ifr and the supply currents only.
 * 4. power_mw = VDD and VDDD power over packet 1's payload (0.40 to 0.64 us); the post script
 *    (benches/post/decode.py) prints errors, latency_ns, wake_us, ready_us, servo_err_hs (and step_mv).
+* Also: if1_noise_mv (rms at if1 from .noise, 10 kHz to 150 MHz) and, in the post script,
+*    noise_margin_sigma (the least distance of a payload bit mean of if1 from the mark/space midpoint,
+*    in those rms units).
 .include cells/pt_rx.spice
 .include benches/supply.inc
 .include benches/stim/beacon.inc
@@ -40,6 +43,14 @@ let vbias_rc = v(xdut.xbias.ns) - v(xdut.xbias.nr)
 let rngsel = v(rngref)
 .include benches/bias_check.inc
 .include benches/trim_search.inc
+* --- IF noise (second review, case 3): output noise at if1 with the chain biased, EN high, the servo
+* closed in its 200 kHz phase and RF off, integrated from 10 kHz to 150 MHz (the limiter's bandwidth);
+* the post script sets it against the payload's bit means (noise_margin_sigma).
+noise v(xdut.if1) vrfac dec 10 1e4 150e6
+setplot noise2
+let nmv = 1e3 * onoise_total
+echo "if1_noise_mv = $&nmv"
+setplot const
 * --- the wake transient ---
 let vr = rngsel * vsup
 alter vrange dc = $&vr

@@ -114,3 +114,15 @@ def servo_error_hs(means_window, bits_window, threshold, step_v):
     m = np.asarray(means_window, float)
     mid = 0.5 * (m[bits_window == 1].mean() + m[bits_window == 0].mean())
     return float((mid - threshold) / (step_v / 2))
+
+
+def noise_margin(means, bits):
+    """Least margin of the bit means from the mark/space midpoint, on the side of the sent bit: for each
+    bit, (mean - midpoint) for a mark and (midpoint - mean) for a space, where the midpoint is half way
+    between the mean of the mark means and that of the space means; the minimum over the bits (negative
+    when some bit lies on the wrong side)."""
+    bits = np.asarray(bits, int)
+    means = np.asarray(means, float)
+    mid = 0.5 * (means[bits == 1].mean() + means[bits == 0].mean())
+    side = np.where(bits == 1, 1.0, -1.0)
+    return float(np.min(side * (means - mid)))

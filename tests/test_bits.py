@@ -83,3 +83,16 @@ def test_crossings_directions():
 
 def test_packet_is_the_plans():
     assert PACKET == (1, 0, 1, 0, 1, 1, 1, 0, 0, 0, 1, 0, 0, 1, 1, 0)
+
+
+def test_noise_margin_known_levels():
+    # marks at 1.0 and 0.9, spaces at 0.0 and 0.2: midpoint 0.525; least margin 0.525 - 0.2 = 0.325
+    means = [1.0, 0.0, 0.9, 0.2]
+    bits = [1, 0, 1, 0]
+    assert abs(B.noise_margin(means, bits) - 0.325) < 1e-12
+
+
+def test_noise_margin_wrong_side_is_negative():
+    means = [1.0, 0.0, 0.4, 0.6]           # the second mark lies below, the second space above, the midpoint 0.5
+    bits = [1, 0, 1, 0]
+    assert abs(B.noise_margin(means, bits) - (-0.1)) < 1e-12

@@ -8,6 +8,8 @@ wake_us      EN (t = 0) to packet 1's first payload bit at RXD when errors is 0,
 ready_us     EN to the first bit from which every later bit of the run is right, else 99
 step_mv      if1's mean at marks minus at spaces over packet 1's payload (central half of each bit,
              bits shifted by the delay that maximises the step); printed only where the deck asks (--step)
+noise_margin_sigma  the least distance of a payload bit's if1 mean from the mark/space midpoint, over
+             if1's rms noise (if1_noise_mv, which the deck prints from .noise)
 servo_err_hs if1's DC over packet 1's preamble (1010, ending at 0.40 us) less ifr's, in half steps
 """
 import os
@@ -56,6 +58,8 @@ def body():
     if "--step" in sys.argv:
         io.emit("step_mv", st * 1e3)
     io.emit("if1_delay_ns", d_if * 1e9)
+    sigma = io.read_log_value("if1_noise_mv") * 1e-3
+    io.emit("noise_margin_sigma", B.noise_margin(m_pay, sent[pay]) / sigma)
     m_pre = B.bit_means(t, d["if1"], starts[pre], d_if)
     thr = float(np.mean(B.bit_means(t, d["ifr"], starts[pre], d_if)))
     io.emit("servo_err_hs", B.servo_error_hs(m_pre, sent[pre], thr, st))
