@@ -1,7 +1,8 @@
 PairedTank power-down: supply current with EN low and RF on at -20 dBm
 * Figure: idd_ua = VDD plus VDDD supply current, mean of the last 50 ns of a 300 ns transient (taken
 * from a transient, not an operating point: a failed operating point would silently become a
-* transient one). RANGE high and trim code 31 so that every range and trim gate is driven high.
+* transient one); maximum step 5 ps (8 points a 24 GHz cycle: the figure is a mean current, not a
+* resonance). RANGE high and trim code 31 so that every range and trim gate is driven high.
 .include cells/pt_rx.spice
 .include benches/supply.inc
 .param pin = -20
@@ -20,7 +21,7 @@ Crxd RXD VSSD 50f
 .control
 set num_threads=1
 save i(vvdd) i(vvddd)
-tran 50p 300n 0 1p
+tran 50p 300n 0 5p
 meas tran idd avg i(vvdd) from=250n to=300n
 meas tran iddd avg i(vvddd) from=250n to=300n
 let iua = -1e6 * (idd + iddd)

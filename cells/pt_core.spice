@@ -1,7 +1,7 @@
 * pt_core: the drawn core - stacked dual-gate NMOS mixer, replica-set PMOS load, gate bias (vrf, vlo)
 * and IF stage 1, a resistive-feedback transimpedance amplifier whose input is the mixer drain node.
 * Ports: vdd, vss supply; rf in (lower gate, RF via DC block, biased at vrf); lo in (upper gate, biased
-*   at vlo through the tank2 coil); vrf out (~0.76 V typ, DC bias for rf, 1 pF to vss); vlo out (~1.03 V
+*   at vlo through the tank2 coil); vrf out (~0.75 V typ, DC bias for rf, 1 pF to vss); vlo out (~1.01 V
 *   typ, cold end of tank2 coil, 1 pF to vss); srv in (servo current into the TIA input node srv);
 *   if1 out (TIA output, ~0.7 V DC); ifr out (no-signal replica of if1, the limiter's reference);
 *   en in (CMOS, low = all off, bias nodes to rails); ib in (10 uA sourced by pt_bias, sunk here).
@@ -36,12 +36,12 @@ XM1 mm rf vss vss sg13_lv_nmos w=8u l=0.13u ng=4            ; lower FET, rf (fix
 XM2 srv lo mm vss sg13_lv_nmos w=8u l=0.13u ng=4             ; upper FET, lo (fixed first-cut size)
 XPL srv pb vdd vdd sg13_lv_pmos w=48u l=0.5u ng=16           ; load = 16 x XP1 = 0.5 mA, matched to the replica column
 * --- IF stage 1: NMOS common source with PMOS source, Rf from if1 to srv (srv is the mixer drain node)
-XT1 if1 srv vss vss sg13_lv_nmos w=4u l=0.2u ng=2            ; input device; its Vgs at 156 uA sets srv = if1 DC
+XT1 if1 srv vss vss sg13_lv_nmos w=2u l=0.2u ng=1            ; input device; Vgs at 156 uA puts srv (0.71 V typ) near vrf, the replica's drain level: load excess -25..+14 uA over corners (w=4u: 0.61 V, 18..95 uA)
 XT2 if1 pb vdd vdd sg13_lv_pmos w=15u l=0.5u ng=5           ; 156 uA (5 x XP0)
 XRF if1 srv vss rppd w=0.5u l=96u b=0                        ; feedback resistor, sets the transimpedance
 XCF srv vss cap_cmim w=24u l=24u                            ; 0.9 pF: shunts the 24/48 GHz drain current (0.2 pF left 13 mV p-p at if1); IF pole stays at 110 MHz
 * --- replica IF stage (1/4), no signal: ifr
-XT1R ifr mdr vss vss sg13_lv_nmos w=1u l=0.2u ng=1
+XT1R ifr mdr vss vss sg13_lv_nmos w=0.5u l=0.2u ng=1          ; 1/4 of XT1 at 1/4 of its current: ifr = if1's DC
 XT2R ifr pb vdd vdd sg13_lv_pmos w=3.75u l=0.5u ng=1
 XRFR ifr mdr vss rppd w=0.5u l=96u b=0
 XCFR ifr vss cap_cmim w=18u l=18u                           ; 0.5 pF: quiet reference
