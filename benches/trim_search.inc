@@ -24,13 +24,14 @@ while code < 33
   if code < 32
     ac lin 1 24e9 24e9
     let phd = 180 / pi * ph(v(xdut.lo) / v(xdut.rf))
-    let dev = abs(phd[0] - 90)
     echo "trim_search code $&c phase_deg $&phd"
+    set phs_str = "$&phd"
+    destroy
+    let dev = abs($phs_str - 90)
     if dev < bestdev
       let bestdev = dev
       let best = c
     end
-    destroy
   end
   let code = code + 1
 end
