@@ -43,6 +43,10 @@ let vbias_rc = v(xdut.xbias.ns) - v(xdut.xbias.nr)
 let rngsel = v(rngref)
 .include benches/bias_check.inc
 .include benches/trim_search.inc
+* the range of the transient, kept as a string: the vectors of the operating point are out of sight
+* once the noise analysis has made its own plots
+let vr = rngsel * vsup
+set vr_str = "$&vr"
 * --- IF noise (second review, case 3): output noise at if1 with the chain biased, EN high, the servo
 * closed in its 200 kHz phase and RF off, integrated from 10 kHz to 150 MHz (the limiter's bandwidth);
 * the post script sets it against the payload's bit means (noise_margin_sigma).
@@ -50,16 +54,14 @@ noise v(xdut.if1) vrfac dec 10 1e4 150e6
 setplot noise2
 let nmv = 1e3 * onoise_total
 echo "if1_noise_mv = $&nmv"
-setplot const
 * --- the wake transient ---
-let vr = rngsel * vsup
-alter vrange dc = $&vr
+alter vrange dc = $vr_str
 alter ven_dc dc = 0
 save v(RXD) v(xdut.if1) v(xdut.ifr) i(vvdd) i(vvddd) v(vddd_src) v(vdd_src)
 tran 50p 0.7u 0 1p
 meas tran idd_avg avg i(vvdd) from=0.40u to=0.64u
 meas tran iddd_avg avg i(vvddd) from=0.40u to=0.64u
-let pmw = -1e3 * (vsup * idd_avg + v(vddd_src)[0] * iddd_avg)
+let pmw = -1e3 * (v(vdd_src)[0] * idd_avg + v(vddd_src)[0] * iddd_avg)
 echo "power_mw = $&pmw"
 linearize v(RXD) v(xdut.if1) v(xdut.ifr) v(vddd_src)
 let rxd = v(RXD)

@@ -51,3 +51,36 @@ def noise_figure_db(inoise_v2_hz, r_source, temp_k):
     src_sim = 4 * K_BOLTZMANN * temp_k * r_source
     f = 1 + (sv - src_sim) / (4 * K_BOLTZMANN * T0_K * r_source)
     return 10 * np.log10(f)
+
+
+def s_from_columns(s11, s21, s12, s22):
+    """S of shape (n, 2, 2) from its four entries, each of shape (n,)."""
+    s11, s21, s12, s22 = (np.asarray(x, complex) for x in (s11, s21, s12, s22))
+    s = np.empty((s11.size, 2, 2), complex)
+    s[:, 0, 0], s[:, 1, 0], s[:, 0, 1], s[:, 1, 1] = s11, s21, s12, s22
+    return s
+
+
+def mu_min(freq_hz, s):
+    """The least mu over the given points and the frequency where it lies: (mu, f)."""
+    mu = mu_factor(s)
+    k = int(np.argmin(mu))
+    return float(mu[k]), float(np.asarray(freq_hz, float)[k])
+
+
+def crossing(x, y, level):
+    """x where y first crosses level (linear interpolation between the two points that bracket it);
+    nan when y never reaches it. Used for the frequency at which a tank's phase passes 90 degrees."""
+    x = np.asarray(x, float)
+    y = np.asarray(y, float) - level
+    idx = np.nonzero(np.signbit(y[:-1]) != np.signbit(y[1:]))[0]
+    if idx.size == 0:
+        return float("nan")
+    k = idx[0]
+    return float(x[k] - y[k] * (x[k + 1] - x[k]) / (y[k + 1] - y[k]))
+
+
+def am_pct(v_lo, v_hi):
+    """Amplitude difference between two tones in % of their mean: 200 (|v_hi| - |v_lo|) / (|v_hi| + |v_lo|)."""
+    a, b = abs(complex(v_lo)), abs(complex(v_hi))
+    return 200.0 * (b - a) / (a + b)

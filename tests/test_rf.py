@@ -42,3 +42,29 @@ def test_noise_figure_of_a_noiseless_and_a_3db_amplifier():
     k, t, r = rf.K_BOLTZMANN, rf.T0_K, 50.0
     assert rf.noise_figure_db(4 * k * t * r, r, t) == pytest.approx(0.0, abs=1e-12)
     assert rf.noise_figure_db(2 * 4 * k * t * r, r, t) == pytest.approx(10 * np.log10(2))
+
+
+def test_s_from_columns_and_mu_min_of_a_pad_and_an_amplifier():
+    """Two points: the matched 6 dB pad (mu 4) at 1 GHz and the unilateral amplifier with S11 = S22 = 0.5
+    (mu 2) at 2 GHz: the least mu is 2, at 2 GHz."""
+    s = rf.s_from_columns([0, 0.5], [0.5, 3.0], [0.5, 0], [0, 0.5])
+    assert s.shape == (2, 2, 2)
+    assert s[1, 1, 0] == 3.0 and s[0, 0, 1] == 0.5
+    mu, f = rf.mu_min([1e9, 2e9], s)
+    assert mu == pytest.approx(2.0)
+    assert f == 2e9
+
+
+def test_crossing_of_a_single_tuned_phase():
+    """Phase of a parallel tank, atan(2 Q (f0 - f) / f0) + 90 deg: it passes 90 deg exactly at f0."""
+    f0, q = 24.1e9, 10.0
+    f = np.linspace(22e9, 26e9, 41)
+    ph = 90 + np.degrees(np.arctan(2 * q * (f0 - f) / f0))
+    assert rf.crossing(f, ph, 90.0) == pytest.approx(f0, rel=1e-4)
+    assert np.isnan(rf.crossing(f, ph, 200.0))
+
+
+def test_am_pct_of_known_amplitudes():
+    """1.0 against 1.02: 200 * 0.02 / 2.02 = 1.980 %; the sign follows the upper tone."""
+    assert rf.am_pct(1.0, 1.02j) == pytest.approx(200 * 0.02 / 2.02)
+    assert rf.am_pct(1.02, -1.0) == pytest.approx(-200 * 0.02 / 2.02)

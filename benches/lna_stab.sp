@@ -1,0 +1,77 @@
+PairedTank lna_stab: two-port stability of the LNA with its real load, both ranges
+* Figures (plan: "Benches", lna_stab; design review R10), printed by benches/post/lna_stab.py:
+*   mu_min_lp, mu_min_hg  least Edwards-Sinsky mu over 0.1..100 GHz (40 points a decade), range lp / hg
+*   mu_min                the worse of the two (the row's figure)
+*   mu_f_ghz              the frequency of that minimum
+* Port 1: 50 ohm at RFIN. Port 2: 50 ohm at node a through an ideal 1 uF DC block, so the LNA sees tank1,
+* tank2 and the mixer gates as in the receiver. Both ports return to the bench ground (as the RF source
+* of the decode benches does), so the 50 pH paddle in VSS is inside the two-port. S from two AC runs
+* with a 1 V EMF behind each port in turn: S11 = 2 v1 - 1, S21 = 2 v2 (port 1 driven), S22 = 2 v2 - 1,
+* S12 = 2 v1 (port 2 driven). The trim code is the decode benches' search result (range lp).
+.include benches/supply.inc
+.include benches/rf_chain.inc
+Xdut VDD VSS RFIN EN RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 rf_chain
+V1 p1 0 dc 0 ac 1
+R1 p1 RFIN 50
+V2 p2 0 dc 0 ac 0
+R2 p2 p2x 50
+C2 p2x xa 1u
+Va xa xdut.a dc 0
+Ven EN 0 dc {vdd}
+Vrange RANGE 0 dc 0
+Vt4 TRIM4 0 dc 0
+Vt3 TRIM3 0 dc 0
+Vt2 TRIM2 0 dc 0
+Vt1 TRIM1 0 dc 0
+Vt0 TRIM0 0 dc 0
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let vsup = v(vdd_src)
+.include benches/bias_check.inc
+* the trim search needs port 2 off the tank: a 1 uF block to a grounded 50 ohm would load it
+alter r2 r = 1e12
+.include benches/trim_search.inc
+alter r2 r = 50
+* range lp
+alter v1 ac = 1
+alter v2 ac = 0
+ac dec 40 0.1e9 100e9
+let s11r = real(2 * v(RFIN) - 1)
+let s11i = imag(2 * v(RFIN) - 1)
+let s21r = real(2 * v(p2x))
+let s21i = imag(2 * v(p2x))
+wrdata stab_lp_p1.dat s11r s11i s21r s21i
+destroy
+alter v1 ac = 0
+alter v2 ac = 1
+ac dec 40 0.1e9 100e9
+let s22r = real(2 * v(p2x) - 1)
+let s22i = imag(2 * v(p2x) - 1)
+let s12r = real(2 * v(RFIN))
+let s12i = imag(2 * v(RFIN))
+wrdata stab_lp_p2.dat s22r s22i s12r s12i
+destroy
+* range hg
+alter vrange dc = $&vsup
+alter v1 ac = 1
+alter v2 ac = 0
+ac dec 40 0.1e9 100e9
+let s11r = real(2 * v(RFIN) - 1)
+let s11i = imag(2 * v(RFIN) - 1)
+let s21r = real(2 * v(p2x))
+let s21i = imag(2 * v(p2x))
+wrdata stab_hg_p1.dat s11r s11i s21r s21i
+destroy
+alter v1 ac = 0
+alter v2 ac = 1
+ac dec 40 0.1e9 100e9
+let s22r = real(2 * v(p2x) - 1)
+let s22i = imag(2 * v(p2x) - 1)
+let s12r = real(2 * v(RFIN))
+let s12i = imag(2 * v(RFIN))
+wrdata stab_hg_p2.dat s22r s22i s12r s12i
+.endc
+.end
