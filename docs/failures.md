@@ -29,4 +29,68 @@ Seen: `{2 * pi * ...}` in a .param expression stopped ngspice (pi is not defined
 `vector[0]` after an operating point failed ("indexing a scalar"), which left a held bench current at
 zero. Fix: numeric constants in .param expressions; no index on operating-point vectors.
 
+### pt_lna: Miller feedback made the input resistance negative (rf chain bench, typ)
+Seen: with an npn13G2 of Nx = 10 S11 was +7 dB near tank1's resonance and the gain to a only ~17 dB.
+Cause: Cmu (17.9 fF at Nx = 10, read from Y12 at 24 GHz) with a reactive tank load gives a negative
+input conductance; there is no cascode at 1.08 V. Fix: Nx = 2 (3.6 fF) and a collector-to-base feedback
+resistor (3.6 kohm lp, 4.5 kohm hg, switched by RANGE): S11 -17.2 dB lp, -10.4 dB hg at typ. Still
+open: Re(Zin) reaches -36 ohm at typ and -44 ohm at fast_cold between 20 and 22 GHz (the 50 ohm source
+keeps the loop positive by about 6 ohm at fast_cold).
+
+### pt_lna: the bench paddle is most of the emitter degeneration
+Seen: Re(Zin) near 100 ohm with Nx = 2 and no Le. Cause: the 50 pH VSS paddle of every bench is 7.5 ohm
+at 24 GHz. Fix: Le 5 pH only; the 2 pF emitter bypass partly cancels the paddle.
+
+### pt_lna: mirror bias without headroom; then a power-down leak
+Seen: 1.18 mA instead of 2.5 mA at slow_cold, and hg only 1.4 times lp. Cause: a PMOS-fed reference at
+Vbe + 160 mV leaves no Vds at 1.08 V. Fix: a bias loop that holds 10 uA times a reference resistor on a
+10 ohm emitter sense resistor (2.49 / 4.99 mA at typ). Its first form leaked 27.6 uA with EN low (the
+amplifier output pulled to vdd turned on a path to vss); pulled to vss instead: 0.9 nA at typ.
+
+### pt_lna: mu below 1 between 37 and 47 GHz (lna_stab, open)
+Seen: mu_min 0.46 lp at 44.7 GHz and 0.13 hg at 42 GHz at typ, negative at the fast corners. Cause:
+port 2's current at node a returns through the tank capacitors and the 50 pH paddle, whose series
+resonance puts a large VSS bounce into the LNA's input loop; with the paddle at 1 pH mu is at least
+1.009 everywhere. Fix: not yet (second pass on the LNA's local return paths under way).
+
+### pt_phs: lo's phase depends on tank1 as well
+Seen: moving tank1's capacitor moved the 90-degree code. Cause: the mixer's upper FET couples rf into
+lo through its Cgs besides Ck. Fix: the two fixed capacitors set together by simulation (73 and
+86.5 fF), giving code 15 of 31 at typ.
+
+### pt_phs: amplitude flatness against gain (open)
+Seen: am_a 2.36 % and am_lo 3.89 % at typ, 7 to 11 % at the slow corners (budget 2 %). Cause: the
+LNA's gain peaks above tank1's own centre; centring tank1 (am_a 1.0 %) costs 2 dB of gain. Fix: not yet.
+
+### Trim search always returned code 0
+Seen: trim_code 0 and trim_dev_deg 1e9. Cause: a one-point AC vector cannot be indexed, and the best
+deviation lived in the operating-point plot, out of sight of the AC plot. Fix: the phase is carried
+across `destroy` as a string and compared in the operating-point plot.
+
+### pt_servo: polarity, offset growth with output current, and a systematic offset
+Seen: first run with vc at vdd and if1 at 0.11 V (the integrator pair was wired the wrong way round);
+then 8.5 mV of offset at -19 uA of output (vc fell onto the pair's tail node, so the output device left
+saturation); then 0.38 mV of systematic offset (the slow mirror's diode 0.15 V away from vc at nA
+currents). Fixes: pair gates swapped; slow pair 1u/8u and output pair 8u/0.25u (0.47 mV at -16 uA);
+a narrow long slow mirror (0.3u/4u) that puts its diode next to vc (0.06 to 0.13 mV); the fast pair on
+its own small mirror, as sharing the slow one cost its gain (2.7 MHz, 91 degrees).
+
+### pt_servo: power-down path and start state
+Seen: about 12 uA with EN low and vc starting 63 mV above vr (a 10 uA error at wake). Cause: in
+power-down lim2 sits at vdd, so both integrator pairs conducted. Fix: an enable switch in each pair's
+source leg, and vc shorted to vr in power-down.
+
+### pt_core: load/stack mismatch beyond the servo's range (offset, typ, 30 samples; open)
+Seen: the current needed at srv to balance the core has a sigma of 39 uA (-46 to +83 uA) over 30
+mismatch samples; the servo's range is about +-22 uA, so 20 of 30 samples of the offset bench
+saturate (run build/offset_typ of the IF block). Cause: vrf is set by a 1/16 replica of 0.6 um by
+0.13 um FETs, whose threshold mismatch the main stack's 5 mS turns into tens of uA, and the 3 um by
+0.5 um PMOS unit is copied 16 to 1 into the load. Fix: not yet (a larger replica, or the servo acting
+on the load's gate; second step).
+
+### pt_servo: the fast phase cannot settle the wake (open)
+Seen: from enable, the core's start-up throws if1 by up to 0.64 V; at the end of the fast phase (0.2 us)
+if1 - ifr is still 95 mV, 66 mV at 1 us. Cause: once lim2 clips, only the fast tail charges the
+integrator: about 8 uA/us into srv. Fix: under way (a linear fast path that senses if1 - ifr).
+
 ## Attempts at missed limits
