@@ -13,6 +13,9 @@
 .include cells/pt_rx.spice
 .include benches/supply.inc
 .include benches/stim/beacon.inc
+* Newton tolerance of the decode runs: reltol 1e-3 (the project's 1e-4 elsewhere) takes 15% fewer
+* iterations a time point at the 1 ps step; the figures are bit decisions and millivolt steps.
+.option reltol=1e-3
 .param amp = {sqrt(8 * 50 * 10 ** ((pin - 30) / 10))}
 Xdut VDD VDDD VSS VSSD RFIN EN RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RXD pt_rx
 * RF source: EMF amp (1 mV at the matched pin at -50 dBm), continuous-phase FSK, 50 ohm; the AC unit

@@ -17,7 +17,7 @@ Rsrvld ib_srv VSS 40k
 Xlna VDD VSS RFIN a EN RANGE ib_lna pt_lna
 Xphs VDD VSS a rf lo vrf vlo TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 pt_phs
 Xcore VDD VSS rf lo vrf vlo srv if1 ifr EN ib_core pt_core
-Xlim VDD VSS VDDD VSSD if1 ifr lim2p lim2n RXD EN ib_lim pt_lim
+Xlim VDD VSS VDDD VSSD if1 ifr lim1p lim1n lim2p lim2n RXD EN ib_lim pt_lim
 .ends det_chain
 Xdut VDD VDDD VSS VSSD RFIN EN RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RXD srv if1 ifr det_chain
 * bench servo: a stiff ideal loop at the operating point (gain altered to 0 for the transient) plus the

@@ -10,7 +10,7 @@ PairedTank lim: the limiter alone - gain, bandwidth, latency, RXD edges, current
 * ib is an ideal 10 uA source from VDD (pt_bias's role); if1 and ifr are ideal sources at 0.7 V.
 .include benches/supply.inc
 Iib VDD ib 10u
-Xlim VDD VSS VDDD VSSD if1 ifr lim2p lim2n rxd en ib pt_lim
+Xlim VDD VSS VDDD VSSD if1 ifr lim1p lim1n lim2p lim2n rxd en ib pt_lim
 Vifr ifr 0 0.7
 Vif1 if1 0 dc 0.7 ac 1 pulse(0.697 0.703 10n 0.1n 0.1n 20n 40n)
 Ven en 0 {vdd}

@@ -24,6 +24,7 @@ set wr_singlescale
 set wr_vecnames
 op
 let vsup = v(vdd_src)
+let vbias_rc = v(xdut.xbias.ns) - v(xdut.xbias.nr)
 .include benches/bias_check.inc
 .include benches/trim_search.inc
 set vsup_str = "$&vsup"

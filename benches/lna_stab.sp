@@ -30,6 +30,7 @@ set wr_singlescale
 set wr_vecnames
 op
 let vsup = v(vdd_src)
+let vbias_rc = v(xdut.xbias.ns) - v(xdut.xbias.nr)
 .include benches/bias_check.inc
 * the trim search needs port 2 off the tank: a 1 uF block to a grounded 50 ohm would load it
 alter r2 r = 1e12

@@ -18,8 +18,8 @@ Rlna ib_lna VSS 50k
 Xcore VDD VSS rf lo vrf vlo sc if1 ifr EN ib_core pt_core
 Rrf rf vrf 1meg
 Rlo lo vlo 1meg
-Xlim VDD VSS VDDD VSSD if1 ifr lim2p lim2n RXD EN ib_lim pt_lim
-Xsrv VDD VSS lim2p lim2n so fast ENS ib_srv pt_servo
+Xlim VDD VSS VDDD VSSD if1 ifr lim1p lim1n lim2p lim2n RXD EN ib_lim pt_lim
+Xsrv VDD VSS lim1p lim1n lim2p lim2n so fast ENS ib_srv pt_servo
 .ends srv_chain
 Xdut VDD VDDD VSS VSSD EN ENS fast so sc if1 ifr RXD lim2p lim2n srv_chain
 Vms sc so dc 0
@@ -35,6 +35,8 @@ set wr_singlescale
 set wr_vecnames
 * 1: closed loop
 op
+let vsup = v(vdd_src)
+let vbias_rc = v(xdut.xbias.ns) - v(xdut.xbias.nr)
 .include benches/bias_check.inc
 let is_op = -i(vms)
 let is_ua = is_op * 1e6

@@ -32,6 +32,7 @@ set wr_vecnames
 op
 let vsup = v(vdd_src)
 set vsup_str = "$&vsup"
+let vbias_rc = v(xdut.xbias.ns) - v(xdut.xbias.nr)
 .include benches/bias_check.inc
 * every code: 20..28 GHz in 100 MHz steps, lo/rf as real and imaginary parts
 let k = 0

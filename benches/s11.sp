@@ -24,6 +24,7 @@ op
 let vsup = v(vdd_src)
 let iclp = 1e3 * @q.xdut.xlna.xq1.qnpn13g2[ic]
 echo "ic_lp_ma = $&iclp"
+let vbias_rc = v(xdut.xbias.ns) - v(xdut.xbias.nr)
 .include benches/bias_check.inc
 .include benches/trim_search.inc
 * range lp, then hg (RANGE high), at the searched code

@@ -18,8 +18,8 @@ Rlna ib_lna VSS 50k
 Xcore VDD VSS rf lo vrf vlo sc if1 ifr EN ib_core pt_core
 Rrf rf vrf 1meg
 Rlo lo vlo 1meg
-Xlim VDD VSS VDDD VSSD if1 ifr lim2p lim2n RXD EN ib_lim pt_lim
-Xsrv VDD VSS lim2p lim2n so fast ENS ib_srv pt_servo
+Xlim VDD VSS VDDD VSSD if1 ifr lim1p lim1n lim2p lim2n RXD EN ib_lim pt_lim
+Xsrv VDD VSS lim1p lim1n lim2p lim2n so fast ENS ib_srv pt_servo
 .ends srv_chain
 Xdut VDD VDDD VSS VSSD EN ENS fast so sc if1 ifr RXD lim2p lim2n srv_chain
 Vinj sc so dc 0 ac 0
@@ -33,6 +33,8 @@ set num_threads=1
 * 1: the core's imbalance (servo off, srv current zero): if1 - ifr, for the record
 alter vens dc = 0
 op
+let vsup = v(vdd_src)
+let vbias_rc = v(xdut.xbias.ns) - v(xdut.xbias.nr)
 .include benches/bias_check.inc
 let if1_open = (v(if1) - v(ifr)) * 1e3
 echo "if1_open_mv = $&if1_open"

@@ -28,9 +28,9 @@ XR2 vrf vlo rm vss sg13_lv_nmos w=0.6u l=0.13u ng=1          ; replica upper FET
 XR1 rm vrf vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1            ; replica lower FET, gate = its own stack's drain (diode); scaled with XR2
 XCR vrf vss cap_cmim w=25.8u l=25.8u                        ; 1 pF: vrf stiff at RF, loop compensation
 * --- vlo: a narrow NMOS diode at the unit current
-XP2 vlo pb vdd vdd sg13_lv_pmos w=3u l=0.5u ng=1            ; 31.25 uA
-XC2 vlo vlo vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1          ; narrow diode: Vgs = Vth + ~2 Vov, so Vds of XM1 = vlo - Vgs2 ~ Vov (tracks the knee)
-XCL vlo vss cap_cmim w=25.8u l=25.8u                        ; 1 pF: cold end of the tank2 coil
+XP2 vlo pb vdd vdd sg13_lv_pmos w=12u l=0.5u ng=4           ; 125 uA (4 units): charges pt_phs's 4 pF at vlo in ~35 ns; 31 uA took 0.4 us to settle
+XC2 vlo vlo vss vss sg13_lv_nmos w=0.6u l=0.5u ng=4           ; 4 narrow fingers at 31 uA each (gm 4x, tau ~10 ns); narrow diode: Vgs = Vth + ~2 Vov, so Vds of XM1 = vlo - Vgs2 ~ Vov (tracks the knee)
+* (no capacitor at vlo here: pt_phs's 4 pF at the tank2 coil's cold end is its RF ground)
 * --- main stack and load
 XM1 mm rf vss vss sg13_lv_nmos w=8u l=0.13u ng=4            ; lower FET, rf (fixed first-cut size)
 XM2 srv lo mm vss sg13_lv_nmos w=8u l=0.13u ng=4             ; upper FET, lo (fixed first-cut size)

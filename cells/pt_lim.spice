@@ -2,6 +2,7 @@
 * converter to one side, and a CMOS inverter on VDDD/VSSD that drives RXD (1 when if1 > ifr).
 * Ports: vdd, vss (supply 1.08..1.32 V, ground); vddd, vssd (supply and ground of the output inverter alone);
 *   if1 in (IF stage-1 output, ~0.7 V DC); ifr in (quiet replica of if1's DC, the reference);
+*   lim1p, lim1n out (first-stage outputs, to pt_servo's fast phase; lim1p rises with if1);
 *   lim2p, lim2n out (second-stage outputs, CM ~vdd-0.35 V, to pt_servo; lim2p rises with if1);
 *   rxd out (CMOS on vddd, 1 = if1 above ifr, drives 50 fF); en in (CMOS, low = off, RXD low);
 *   ib in (10 uA sourced by pt_bias, sunk in the NMOS diode XD0).
@@ -10,7 +11,7 @@
 *   into 50 fF (0.3 ns); en low: every tail off, diode node to vss, RXD low (27 nA).
 * Stage gain ~4.4 (gm ~0.35 mS at 27.5 uA a side, 12.7 kOhm loads, 0.35 V drop); poles near 0.4 GHz each,
 *   so five stages keep > 150 MHz and if1-to-RXD latency is ~1.4 ns. Stage 3 is large (offset / A1A2 at if1).
-.subckt pt_lim vdd vss vddd vssd if1 ifr lim2p lim2n rxd en ib
+.subckt pt_lim vdd vss vddd vssd if1 ifr lim1p lim1n lim2p lim2n rxd en ib
 * --- enable
 XEI1 enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1        ; enable inverter, static current 0
 XEI2 enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
@@ -25,13 +26,13 @@ XT4 t4 ib vss vss sg13_lv_nmos w=11u l=1u ng=2               ; 55 uA tail, stage
 XT5 t5 ib vss vss sg13_lv_nmos w=11u l=1u ng=2               ; 55 uA tail, stage 5
 XT6 t6 ib vss vss sg13_lv_nmos w=6u l=1u ng=1                ; 30 uA tail, converter
 * --- stage 1: if1 vs ifr (input CM ~0.7 V: W/L 40 keeps Vgs ~0.4 V and the tail above 0.25 V)
-XA1 l1n if1 t1 vss sg13_lv_nmos w=6u l=0.15u ng=2            ; 27.5 uA a side, gm ~0.35 mS; offset inside the servo loop
-XB1 l1p ifr t1 vss sg13_lv_nmos w=6u l=0.15u ng=2
-XRA1 vdd l1n vss rppd w=0.5u l=24u b=0                        ; 12.7 kOhm: gain ~4.4, drop 0.35 V
-XRB1 vdd l1p vss rppd w=0.5u l=24u b=0
+XA1 lim1n if1 t1 vss sg13_lv_nmos w=6u l=0.15u ng=2            ; 27.5 uA a side, gm ~0.35 mS; offset inside the servo loop
+XB1 lim1p ifr t1 vss sg13_lv_nmos w=6u l=0.15u ng=2
+XRA1 vdd lim1n vss rppd w=0.5u l=24u b=0                        ; 12.7 kOhm: gain ~4.4, drop 0.35 V
+XRB1 vdd lim1p vss rppd w=0.5u l=24u b=0
 * --- stage 2 (outputs lim2p/lim2n go to the servo)
-XA2 lim2n l1p t2 vss sg13_lv_nmos w=6u l=0.15u ng=2          ; as stage 1; offset inside the servo loop
-XB2 lim2p l1n t2 vss sg13_lv_nmos w=6u l=0.15u ng=2
+XA2 lim2n lim1p t2 vss sg13_lv_nmos w=6u l=0.15u ng=2          ; as stage 1; offset inside the servo loop
+XB2 lim2p lim1n t2 vss sg13_lv_nmos w=6u l=0.15u ng=2
 XRA2 vdd lim2n vss rppd w=0.5u l=24u b=0                      ; 12.7 kOhm
 XRB2 vdd lim2p vss rppd w=0.5u l=24u b=0
 * --- stage 3: first stage outside the loop; 2.8 um2 pairs: sigma(dVt) 3.3 mV / (A1 A2 ~19) ~ 0.17 mV at if1

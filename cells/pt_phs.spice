@@ -17,7 +17,8 @@ L1 t1 a1 250p                                                ; tank1 coil: 250 p
 R1 a1 a 2.513                                               ; its series R, Q 15 at 24 GHz
 XC1 a vss cap_cmim w=6.98u l=6.98u                      ; 73.0 fF fixed: tank1 at 24.0 GHz at mid code with npn and rf loads
 XCDC a rf cap_cmim w=14.14u l=14.14u                    ; 300 fF DC block to the mixer's lower gate: 20x its Cgs, rf within 5% of a
-XRRF vrf rf vss rppd w=0.5u l=38u b=0                          ; 20 kohm bias feed from vrf: corner 27 MHz with XCDC
+LRF vrf rfl 10n                                                ; 10 nH choke feeds vrf to rf: rf follows vrf at baseband (a 20 kohm feed let
+RLRF rfl rf 100.5                                              ; supply and LNA moves on a reach the gate through XCDC, x165 at if1); Q 15 at 24 GHz
 XCK a lo cap_cmim w=3.27u l=3.27u                       ; Ck 16.0 fF: abs(lo/a) ~1 at 24 GHz (1/(w*Rp2))
 * --- tank2: coil from vlo (pt_core's bias, made RF ground here) to lo
 XCT2 vlo vss cap_cmim w=51.64u l=51.64u                   ; 4 pF: cold end of the tank2 coil is RF ground

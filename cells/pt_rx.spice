@@ -9,6 +9,6 @@ Xosh VDD VSS EN fast pt_oneshot
 Xlna VDD VSS RFIN a EN RANGE ib_lna pt_lna
 Xphs VDD VSS a rf lo vrf vlo TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 pt_phs
 Xcore VDD VSS rf lo vrf vlo srv if1 ifr EN ib_core pt_core
-Xlim VDD VSS VDDD VSSD if1 ifr lim2p lim2n RXD EN ib_lim pt_lim
-Xsrv VDD VSS lim2p lim2n srv fast EN ib_srv pt_servo
+Xlim VDD VSS VDDD VSSD if1 ifr lim1p lim1n lim2p lim2n RXD EN ib_lim pt_lim
+Xsrv VDD VSS lim1p lim1n lim2p lim2n srv fast EN ib_srv pt_servo
 .ends pt_rx
