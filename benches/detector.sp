@@ -1,7 +1,8 @@
 PairedTank detector: CW steps at if1 with srv held at its RF-off value, range lp, -50 dBm
 * Figures (plan: "Benches", detector; design review R1, R2):
 *   step_cw_mv      if1 at 24.2 GHz minus if1 at 23.8 GHz (mark minus space), CW, srv held
-*   pedestal_steps  (if1 at 24.0 GHz minus if1 with RF off) / step_cw (the self-mixing pedestal)
+*   pedestal_steps  abs(if1 at 24.0 GHz minus if1 with RF off) / step_cw (the self-mixing pedestal);
+*                   pedestal_signed_steps keeps its sign
 *   am_a_pct        abs(a) at 24.2 GHz against 23.8 GHz, difference over their mean, in %, after trim
 *   am_lo_pct       the same for lo
 * The chain is pt_bias, pt_lna, pt_phs, pt_core and pt_lim as in pt_rx, without the servo: an ideal bench
@@ -67,8 +68,10 @@ meas tran if_mark avg v(if1) from=105n to=120n
 meas tran if_space avg v(if1) from=145n to=160n
 let stepv = if_mark - if_space
 let stepmv = 1e3 * stepv
-let ped = (if_ctr - if_off) / stepv
+let peds = (if_ctr - if_off) / stepv
+let ped = abs(peds)
 echo "step_cw_mv = $&stepmv"
+echo "pedestal_signed_steps = $&peds"
 echo "pedestal_steps = $&ped"
 .endc
 .end

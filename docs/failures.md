@@ -93,4 +93,56 @@ Seen: from enable, the core's start-up throws if1 by up to 0.64 V; at the end of
 if1 - ifr is still 95 mV, 66 mV at 1 us. Cause: once lim2 clips, only the fast tail charges the
 integrator: about 8 uA/us into srv. Fix: under way (a linear fast path that senses if1 - ifr).
 
+### pt_core and pt_phs: the core took 0.4 us to wake (wake_if, typ)
+Seen: from enable, if1 sat at a rail until about 0.15 us and the core moved if1 by 0.1 to 0.4 V until
+0.4 us, whatever the servo did (IF helper runs build/d0, build/d1 of its copy). Causes: vlo came from a
+31 uA diode into pt_phs's 4 pF (0.45 V at 100 ns, within 3 mV of its final 1.005 V only at 400 ns); and
+rf took its bias from vrf through 20 kohm with a 300 fF DC block from a, so every move of a (the LNA's
+bias settling, the supply's IR drop) reached the gate, which the mixer's baseband gain (about 165 from
+gate to if1) made into tens of mV. Fixes: vlo's diode at 125 uA (4 fingers), no extra capacitor on vlo
+in the core; rf fed from vrf by a 10 nH choke (100 ohm of Q-15 loss), so rf follows vrf at baseband.
+Run wake_if at typ (build/w1): if1 - ifr 79 / 40 / 40 mV at 0.2 / 0.3 / 0.4 us, against 441 / 104 / 9 mV
+before, the core now quiet from about 0.1 us. The choke moved the trim code from 15 to 16 and S11 in hg
+from -10.4 to -8.7 dB at typ (s11, build/c_s11).
+
+### pt_servo: the fast phase slewed 8 uA/us once lim2 clipped (wake_if, typ)
+Seen: with the core quiet from 0.1 us, if1 - ifr was still 40 to 60 mV from 0.3 us on, and the slow
+phase never brought it back. Cause: with lim2 clipped, the fast pair's 0.9 uA tail was all that charged
+the 20 pF integrator: 2 pi fc Vclip / (A12 Rt) bounds the slew whatever the sizes, as long as the sensed
+node clips after 19 times gain. Attempts: (1) a linear if1 - ifr path in the fast phase (IF helper 2):
+the integrator wound up while the core was dead and if1 - ifr stayed at 250 mV (build/w2); (2) a 3 uA,
+128 kohm degenerated pair on lim2: 115 / -18 / 0 mV at 0.2 / 0.3 / 0.4 us, but phase margin 27 degrees
+(build/w3, build/sl2); (3) the fast pair on lim1 (gain 4.4 to it, not 19), 13 uA a side with 46 kohm
+degeneration: 5.3 MHz, 64 degrees, but if1 - ifr stuck at 195 mV through the fast phase (build/w5).
+Cause of (3): vr, the integrator's reference, was a 4 uA PMOS diode; the fast pair's current through
+the 20 pF pushed it to 1.18 V, from which it took 0.25 us to return. Fix: a start hold (vc on vr for
+the first 80 ns, from a 115 kohm / 1 pF delay of en) and a 20 uA sink on vr, always on (switched with
+fast, vr's step at its end left 13 mV at if1). Result (build/p3 of the integration copy): if1 - ifr
+0.3 mV at 0.18 us, but the taper then lets it wander to -19 mV at 0.3 us and 12 mV after 0.5 us
+(open: the drift after the fast phase, which the 200 kHz phase cannot pull back once lim2 clips).
+
+### Mixer gates: baseband noise amplified into if1 (second review, case 3; open)
+Seen: if1 noise 18.9 mV rms from 10 kHz to 150 MHz in the chain at typ (decode run of the integration
+copy, build/d1), 15.8 mV for the core alone (core_dc, build/dev_core3), against a 5.8 mV FSK step.
+Cause: the gates' baseband noise (bias core XM3 and XMO2 at 10 MHz, replica XR1/XP1 at 1 MHz, the
+20 kohm rf bias feed's kT/C) sees the mixer's baseband gain gm Rt of about 165; the step itself is only
+0.17 uA of drain current with 16 mV at each gate. Fix: not yet. The paths are more RF amplitude at the
+gates (the step grows as its square), quiet gate bias (chokes rather than resistors, heavily filtered
+vrf and vlo with a start-up bypass), and a larger replica.
+
 ## Attempts at missed limits
+
+### lna_stability (mu >= 1, 0.1 to 100 GHz, every corner, both ranges): three attempts
+1. First cut (RF block): Nx = 2, 3.6/4.5 kohm collector-base feedback, Le 5 pH. mu_min 0.46 lp at
+   44.7 GHz, 0.13 hg at 42 GHz at typ; -0.15 at fast_cold hg. Cause: port 2's current at node a returns
+   through the tank capacitors and the 50 pH paddle into the LNA's input loop (with a 1 pH paddle
+   mu >= 1.009 everywhere). Below the band Re(Zin) reaches -44 ohm (fast_cold).
+2. Second pass (RF block 2): a collector series resistor changed nothing; broadband shunt feedback
+   raised mu slowly and cost 4 to 7 dB of gain; feedback acting only out of band (400 ohm in series with
+   2 nH || 22 fF tuned to 24 GHz) kept Re(Zin) >= 28 ohm at every corner and raised mu to 0.71 at typ hg,
+   0.46 at fast_cold: not enough (ideal components, not kept).
+3. A base trap (800 pH, 30 ohm, 18 fF from base to VSS) with 1 kohm across Lb, Le 15 pH, Lb 500 pH: mu
+   0.995 lp / 0.954 hg at typ, >= 1.0 at the slow corners, 0.77 hg at fast_cold; but S11 -8.2 / -5.8 dB
+   and gain 23.6 / 24.0 dB (the trap loads the base at 24 GHz): not kept.
+Best figure as it stands: mu_min -0.14 (fast_cold, hg) to 0.47 (slow_hot) with the rf choke
+(lna_stab, build/c_lna_stab). Next: a trap of higher L and lower C, damping on the RFIN side of Lb.
