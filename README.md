@@ -51,7 +51,33 @@ limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNO
 everything that failed is on the pending list, signoff/pending, which CI prints: each row not met at some
 corner, and each cell, bench or fault not built yet, with its reason.
 
-RUN-TIMES
+## Run times (single thread, one ngspice run, at typ unless named)
+
+Measured from each run's deck and log times on this machine (8 cores, other runs beside them), in the
+runs named; the decode benches first, as the design review asks (R12).
+
+| bench | run time | run |
+|---|---|---|
+| decode_lp | 41 min (trim search and noise about 50 s, then 0.70 us of transient at a 1 ps maximum step: about 700,000 time points, 2.5 Newton iterations each, 1.5 ms a iteration for 149 sg13_lv transistors) | build/dec_lp |
+| decode_hg | 41 min | build/dec_hg |
+| decode_hg60 | about 41 min (the same deck at -60 dBm) | not run apart; CI |
+| pdn (fast_hot) | 22 min (300 ns at a 5 ps maximum step with RF on) | build/pdn_fh |
+| detector | 6 to 6.5 min (160 ns at 1 ps) | build/det_typ, build/c_det |
+| startup | 37 s | build/c_startup |
+| offset | 16 s a mismatch sample, 30 samples | build/t_offset |
+| lim | 15 s | build/t_lim |
+| phs_trim | 10 s | build/p1 |
+| s11 | 9 s | build/c_s11 |
+| lna_stab | 8 s | build/c_lna_stab |
+| lna_nf | 7 s | build/c_lna_nf |
+| servo_loop | 5 s | build/c_servo_loop |
+| wake_if (no row uses it) | 68 s | build/w6 |
+| core_dc (no row uses it) | about 70 s | build/dev_core2 |
+
+CI: the fifteen decode runs (three decode benches at five corners) alone are about 615 minutes of one
+thread, so CI cannot finish under the 60-minute aim on 8 cores with this design: two waves of decode
+runs take about 85 minutes. CI-TIME The cost is the 1 ps step that the plan requires (R12) times the
+PSP model's 10 us an evaluation: fewer transistors in the chain is the way to a shorter CI.
 
 ## Documents
 

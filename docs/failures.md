@@ -146,3 +146,22 @@ vrf and vlo with a start-up bypass), and a larger replica.
    and gain 23.6 / 24.0 dB (the trap loads the base at 24 GHz): not kept.
 Best figure as it stands: mu_min -0.14 (fast_cold, hg) to 0.47 (slow_hot) with the rf choke
 (lna_stab, build/c_lna_stab). Next: a trap of higher L and lower C, damping on the RFIN side of Lb.
+
+### decode_lp and decode_hg at typ (errors 0, wake_us <= 0.7): two attempts so far
+1. First integration (the blocks as handed back; integration copy, run build/d1 of it): 12 errors in lp,
+   RXD never answered; if1 - ifr -650 mV until 0.15 us, +430 mV at 0.2 us, -248 mV at 0.4 us
+   (servo_err_hs -83). Causes: the core's slow wake (vlo, the rf feed) and the servo's fast-phase slew.
+2. After the fixes of "the core took 0.4 us to wake" and "the fast phase slewed 8 uA/us" above
+   (build/dec_lp, build/dec_hg): 6 errors in lp (servo_err_hs -2.3, step_mv 2.74, latency 27 ns,
+   power 4.34 mW) and 1 error in hg (servo_err_hs +3.6, latency 4.3 ns, power 7.51 mW). Cause left: the
+   servo's state wanders by 10 to 20 mV at if1 after the fast phase ends (wake_if: -19 mV at 0.3 us,
+   +12 mV after 0.5 us), which the 200 kHz phase, slewing only once lim2 clips, cannot pull back by
+   0.40 us. Next: a taper that ends with the loop linear (lim2 unclipped), and the drift's source.
+
+### Planted power-down fault not caught (pdn, fast_hot)
+Seen: the patch that drops the LNA base line's power-down switch leaves idd_ua at 1.155 uA, as without
+it (300 ns runs with RF at -20 dBm); the same holds for the LNA's other clamps, singly or together
+(1.28 uA in 200 ns runs without RF), and for pt_bias's vbp clamp (1.205 uA). Cause: no current source
+is left in power-down: every block's bias comes from pt_bias's gated mirrors, so each local clamp is a
+second layer. The fault stays in the configuration as a listed miss; the design is not made weaker for
+it.
