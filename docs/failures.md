@@ -156,7 +156,15 @@ Best figure as it stands: mu_min -0.14 (fast_cold, hg) to 0.47 (slow_hot) with t
    power 4.34 mW) and 1 error in hg (servo_err_hs +3.6, latency 4.3 ns, power 7.51 mW). Cause left: the
    servo's state wanders by 10 to 20 mV at if1 after the fast phase ends (wake_if: -19 mV at 0.3 us,
    +12 mV after 0.5 us), which the 200 kHz phase, slewing only once lim2 clips, cannot pull back by
-   0.40 us. Next: a taper that ends with the loop linear (lim2 unclipped), and the drift's source.
+   0.40 us. The drift's source, found after these runs (wake_if with probes, integration copy run
+   build/p5): the LNA's base line vb climbs from 0.43 V at 30 ns to 0.92 V only at 0.5 us (about
+   1.3 V/us), so the LNA's current, its gain and node a settle between 0.25 and 0.5 us, after the fast
+   phase. Cause: while the npn is off its emitter sense reads 0 against a 26 mV (lp) or 52 mV (hg)
+   reference, so the bias loop's amplifier is only 26 to 52 mV out of balance and its output stage nets
+   about 1 uA into vb's 0.8 pF. With RF on, the step and the 1.1-step pedestal then grow after the fast
+   phase has ended, which is the servo error seen (fewer errors in hg, whose reference is twice as
+   large). Next: a start-up pull-up of vb while the emitter sense is below the reference, so that the
+   LNA settles within 50 ns as the bias does; not done in this step (found while CI ran).
 
 ### Planted power-down fault not caught (pdn, fast_hot)
 Seen: the patch that drops the LNA base line's power-down switch leaves idd_ua at 1.155 uA, as without
