@@ -15,7 +15,7 @@ the README's table); runs named build/... are single-bench runs of `signoff sim`
 | R6 | ideal VSS hides the reference design's failure | VSSD pin on the limiter's output stage; benches/supply.inc (1 nH and 0.2 ohm on VDD, VDDD, VSSD; 50 pH on VSS) in every chain bench | answered in every chain bench; the paddle is what limits mu (R10) |
 | R7 | servo_loop broken at DC | servo_loop: Middlebrook injection at srv with the loop closed at DC, fast from a bench source, high then low | answered: pm_fast 61 to 111 degrees, pm_slow 85 to 103 degrees over the five corners (build/c_servo_loop); fc_slow is 1.8 kHz at slow_cold and 396 kHz at fast_hot, outside 200 kHz +-30% (open) |
 | R8 | the model law cannot reach 10% | model bench (a later step) | not built: pending |
-| R9 | offset bench cannot see the decision offset | offset: operating point with the servo closed, srv held, a swept current into srv until RXD trips; 30 mismatch samples | open: most samples saturate the servo (the core's load/stack mismatch, sigma 39 uA); pending |
+| R9 | offset bench cannot see the decision offset | offset: operating point with the servo closed, srv held, a swept current into srv until RXD trips; 30 mismatch samples | open: 23 of 30 samples saturate the servo (the core's load/stack mismatch, sigma 39 uA); the 7 that trip give -0.71 to 12.2 mV (CI run); pending |
 | R10 | lna_stab cannot reach mu >= 1 on an ideal choke | lna_stab: port 2 at node a with tank1 in place, both ranges | open: mu_min -0.14 (fast_cold, hg) to 0.47 (slow_hot) (build/c_lna_stab); three attempts recorded in docs/failures.md |
 | R11 | step > 4 sigma only at typical | decode_lp step_mv at every corner; offset; goal step_over_offset_sigma; the servo senses lim2 in its slow phase | open: the offset row has no figure yet (R9) |
 | R12 | decode run time; 1 ps step | decode decks use a 1 ps maximum step and save only RXD, if1, ifr and supply currents; decode_lp's single-thread run time is in the README | measured: decode_lp 41 min single-thread at typ (build/dec_lp); CI about 85 min on 8 cores, over the 60-minute aim (README) |
