@@ -32,13 +32,15 @@ def read_values(path):
             try:
                 val = float(rec["value"])
             except ValueError:
-                continue
+                val = None                       # a run that gave no number: never read as met
             out.setdefault(rec["row"], {})[rec["where"]] = val
     return out
 
 
 def within(row, value):
-    """True when value meets the row's min and max."""
+    """True when value meets the row's min and max (a missing number never does)."""
+    if value is None:
+        return False
     if "min" in row and value < row["min"]:
         return False
     if "max" in row and value > row["max"]:
@@ -68,7 +70,7 @@ def table(rows, values):
             if not hits:
                 cells.append("")
             elif len(hits) == 1:
-                cells.append(f"{hits[0]:.4g}")
+                cells.append("none" if hits[0] is None else f"{hits[0]:.4g}")
             else:
                 cells.append(f"{len(hits)} samples")
         if not got:
