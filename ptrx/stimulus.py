@@ -6,10 +6,17 @@
 Each include defines the node phi, the FSK phase in radians as a PWL voltage source, which the decks
 use as v = A * sin(2*pi*24 GHz*t + v(phi)).
 """
+import math
 import os
 import sys
 
 from .packet import PACKET_S, beacon_bits, phase_pwl
+
+def prewarp(f_hz, h_s):
+    """The source frequency that a trapezoidal transient at the fixed step h_s answers as f_hz:
+    the rule maps a tone at f onto tan(pi f h) / (pi h), so the source runs at atan(pi f h) / (pi h)."""
+    return math.atan(math.pi * f_hz * h_s) / (math.pi * h_s)
+
 
 HERE = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches", "stim")
 
