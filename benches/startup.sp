@@ -1,4 +1,5 @@
 * startup: pt_bias settling and pt_oneshot width, two transients in one run (two copies of the circuit).
+.option method=gear
 * Case A: VDD on (0.1 us ramp), settled, EN rises at 2.0 us: time until the bias output current stays
 *         within 5% of its final value (mean over 3.8..4.0 us). -> settle_a_us
 * Case B: EN tied high while VDD ramps 0 -> {vdd} over 10 us; time from VDD at 95% (9.5 us) until the
@@ -106,7 +107,7 @@ if ifin_a lt 98
 end
 if ins_a lt 98
 * R of XRC at the corner's rppd sheet resistance: w=1u l=32.7u, weff = 1.006u; head 35 ohm
-  let icore_ua = ins_a / (rsh_c * 32.7 / 1.006 + 35) * 1e6
+  let icore_ua = ins_a / (rsh_c * 37 / 1.006 + 35) * 1e6
 end
 if idd_a lt 98
   let idd_ua = -idd_a * 1e6
