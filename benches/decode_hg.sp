@@ -1,6 +1,6 @@
-PairedTank decode, range hg, -54 dBm: trim search, then wake and decode from enable
-* Figures: errors, wake_us, ready_us, power_mw, latency_ns, servo_err_hs, trim_code, trim_spare.
+PairedTank decode_hg: range hg, -54 dBm
 .param pin = -54
 .param rng = 1
+.include benches/stim/beacon_1ps.inc
 .include benches/decode.inc
 .end

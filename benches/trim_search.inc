@@ -1,8 +1,5 @@
-* Control lines: the AC trim search of the plan. Needs the vector vsup (the VDD rail) and the DC
-* sources vt4..vt0 on the TRIM pins, with the circuit in range lp and EN high. For each of the 32 codes
-* one AC point at 24.0 GHz gives the phase of lo against rf; the code nearest 90 degrees is applied at
-* the end (a 33rd pass) and printed as trim_code, with trim_spare (codes to the nearer end) and
-* trim_dev_deg (its distance from 90 degrees).
+* trim search: the code whose lop leads rf nearest 90 degrees at 24.0 GHz (range lp, en high)
+* needs vsup and the trim sources vt4..vt0; a 33rd pass applies the code found
 let best = 0
 let bestdev = 1e9
 let code = 0
@@ -23,8 +20,9 @@ while code < 33
   alter vt0 dc = $&v0
   if code < 32
     ac lin 1 24e9 24e9
-    let phd = 180 / pi * ph(v(xdut.lo) / v(xdut.rf))
+    let phd = 180 / pi * ph(v(xdut.lop) / v(xdut.rf))
     echo "trim_search code $&c phase_deg $&phd"
+* one-point AC vectors cannot be indexed in the operating point's plot: carry the phase as a string
     set phs_str = "$&phd"
     destroy
     let dev = abs($phs_str - 90)

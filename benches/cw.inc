@@ -1,0 +1,19 @@
+* the chain for CW runs: en high, range lp, the servo held at its RF-off state; the deck adds the
+* RF source from node rfb to rfa
+.include cells/pt_rx.spice
+.include benches/supply.inc
+.option method=trap reltol=1e-4
+.param amp = {sqrt(8 * 50 * 10 ** ((pin - 30) / 10))}
+Xdut VDD VDDD VSS VSSA VSSD RFIN EN RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RXD pt_rx
+Vrfac rfa 0 dc 0 ac 1
+Rsrc rfb RFIN 50
+Ven EN 0 dc {vdd}
+Vrange RANGE 0 dc 0
+Vt4 TRIM4 0 dc 0
+Vt3 TRIM3 0 dc 0
+Vt2 TRIM2 0 dc 0
+Vt1 TRIM1 0 dc 0
+Vt0 TRIM0 0 dc 0
+Crxd RXD VSSD 50f
+* servo held: 1 uF across its integrating capacitor freezes the state of the operating point
+Chold xdut.xsrv.vc xdut.xsrv.vr 1u
