@@ -29,11 +29,11 @@ let isn = -i(vin) * 1e6
 let if1d = (v(if1p) - v(if1n)) * 1e3
 let l1d = (v(lim1p) - v(lim1n)) * 1e3
 let l2d = (v(lim2p) - v(lim2n)) * 1e3
-let st = (v(xsrv.vc) - v(xsrv.d)) * 1e3
-let if1 = (v(xsrv.f1) - v(xsrv.fs)) / 21e3 * 1e6
-let if2 = (v(xsrv.f2) - v(xsrv.fs)) / 21e3 * 1e6
+let st = (v(xsrv.vc) - v(xsrv.vr)) * 1e3
+let if1 = (v(xsrv.f1) - v(xsrv.fs)) / 65e3 * 1e6
+let if2 = (v(xsrv.f2) - v(xsrv.fs)) / 65e3 * 1e6
 echo "fast: servo_srvp_ua = $&isp servo_srvn_ua = $&isn if1d_mv = $&if1d lim1d_mv = $&l1d lim2d_mv = $&l2d state_mv = $&st if1 $&if1 if2 $&if2"
-print v(xsrv.vc) v(xsrv.d) v(xsrv.g) v(xsrv.to) v(xsrv.tb) v(xsrv.ts) v(xsrv.fs) v(xsrv.gt) v(lim1p) v(lim2p) v(if1p) v(sop)
+print v(xsrv.vc) v(xsrv.vr) v(xsrv.gf) v(xsrv.gs) v(xsrv.to) v(xsrv.ts) v(xsrv.fs) v(xsrv.gt) v(lim1p) v(lim2p) v(if1p) v(sop)
 alter vip ac = 0.5
 alter vin ac = -0.5
 ac dec 40 1k 1g
@@ -66,11 +66,11 @@ let isn = -i(vin) * 1e6
 let if1d = (v(if1p) - v(if1n)) * 1e3
 let l1d = (v(lim1p) - v(lim1n)) * 1e3
 let l2d = (v(lim2p) - v(lim2n)) * 1e3
-let st = (v(xsrv.vc) - v(xsrv.d)) * 1e3
-let if1 = (v(xsrv.f1) - v(xsrv.fs)) / 21e3 * 1e6
-let if2 = (v(xsrv.f2) - v(xsrv.fs)) / 21e3 * 1e6
+let st = (v(xsrv.vc) - v(xsrv.vr)) * 1e3
+let if1 = (v(xsrv.f1) - v(xsrv.fs)) / 65e3 * 1e6
+let if2 = (v(xsrv.f2) - v(xsrv.fs)) / 65e3 * 1e6
 echo "slow: servo_srvp_ua = $&isp servo_srvn_ua = $&isn if1d_mv = $&if1d lim1d_mv = $&l1d lim2d_mv = $&l2d state_mv = $&st if1 $&if1 if2 $&if2"
-print v(xsrv.vc) v(xsrv.d) v(xsrv.g) v(xsrv.to) v(xsrv.tb) v(xsrv.ts) v(xsrv.fs) v(xsrv.gt) v(lim1p) v(lim2p) v(if1p) v(sop)
+print v(xsrv.vc) v(xsrv.vr) v(xsrv.gf) v(xsrv.gs) v(xsrv.to) v(xsrv.ts) v(xsrv.fs) v(xsrv.gt) v(lim1p) v(lim2p) v(if1p) v(sop)
 alter vip ac = 0.5
 alter vin ac = -0.5
 ac dec 40 1k 1g

@@ -2,41 +2,54 @@
 
 * bias
 XD0 ib ib vss vss sg13_lv_nmos w=8u l=1u                     ; 10 uA diode, W/L 8
-XRF ib tb vss rhigh w=0.5u l=368u b=0                         ; 1 Mohm: with XCF, 40 kHz on the tail's gate (bias noise)
-XCF tb vss cap_cmim w=52u l=52u                               ; 4 pF
-XBP ib fast tb vss sg13_lv_nmos w=1u l=0.13u                 ; filter bypassed while fast, so tb is up at wake
+XRV1 en vr vss rppd w=0.5u l=55u b=0                         ; 28.8 kohm: vr at 0.52 en, 20 uA from en, none with en low
+XRV2 vr vss vss rppd w=0.5u l=60u b=0                        ; 31.2 kohm
+XCR vr vss cap_cmim w=26u l=26u                              ; 1 pF: with the divider's 15 kohm, 15 ns
 
 * output pair: 50 uA steered between srvp and srvn
-XT0 to tb vss vss sg13_lv_nmos w=40u l=1u ng=4               ; 50 uA, 5 x XD0
+XT0 to ib vss vss sg13_lv_nmos w=40u l=1u ng=4               ; 50 uA, 5 x XD0
 XON srvn vc son vss sg13_lv_nmos w=8u l=0.5u ng=2             ; vc up: more from srvn
-XOP srvp d sop vss sg13_lv_nmos w=8u l=0.5u ng=2
-XRON son to vss rppd w=1u l=11.5u b=0                         ; 3 kohm: 0.2 mS, 1.4 pA/rtHz a side
+XOP srvp vr sop vss sg13_lv_nmos w=8u l=0.5u ng=2
+XRON son to vss rppd w=1u l=11.5u b=0                         ; 3 kohm: 0.2 mS
 XROP sop to vss rppd w=1u l=11.5u b=0
 
-* integrator: both pairs into one pmos mirror; c from vc to d
-XMD d g vdd vdd sg13_lv_pmos w=8u l=2u                       ; mirror diode, drain held off its gate by XRL
-XRL d g vss rppd w=0.5u l=13.5u b=0                           ; 7 kohm: d 0.15 V above g at 21 uA (fast), so the output pair has headroom
-XMO vc g vdd vdd sg13_lv_pmos w=8u l=2u                       ; equal to XMD at vc = d: no systematic offset
-XRH vc h vss rppd w=0.5u l=13.5u b=0                          ; 7 kohm, XRL's twin: both pairs' drains sit alike (DIBL)
-XCI vc d cap_cmim w=67u l=67u                                 ; 6.9 pF
+* integrator: c from vc to vr, a pmos mirror for each pair
+XCI vc vr cap_cmim w=36u l=36u                                ; 2 pF
+* both mirrors are fed from en, so with en low nothing flows through the pairs into vc
+XMDS gs gs en vdd sg13_lv_pmos w=0.15u l=5u                  ; slow mirror: small, so gs settles within the fast phase; L 5 um against dibl
+XMOS vc gs en vdd sg13_lv_pmos w=0.15u l=5u
+XMDF gf gf en vdd sg13_lv_pmos w=1.5u l=1u                     ; fast mirror: Vsg 0.58 V at 3 uA puts gf by vr (dibl); L 2 um for the dc gain
+XMOF vc gf en vdd sg13_lv_pmos w=1.5u l=1u
+* after the taper xpu lifts gf to en, so xmof stops in ns (a diode alone lets it leak nA for us)
+XPU gf gt en vdd sg13_lv_pmos w=0.15u l=10u                  ; weak: 0.3 uA with gt low, nA with gt at 0.6 vdd
+* with en low lim2 sits at vdd, so s2n turns xrs on and the state goes to zero; in use s2n is below vr
+XRS vc s2n vr vss sg13_lv_nmos w=0.15u l=1u
 
-* slow pair on lim2: 200 kHz
-XTS ts ib vss vss sg13_lv_nmos w=0.15u l=8.4u                 ; about 20 nA (W/L 1/450 of XD0's)
-XS1 g lim2p ts vss sg13_lv_nmos w=2u l=2u                     ; weak inversion; 4 um2 for 2.8 mV sigma, 0.1 mV at if1
-XS2 h lim2n ts vss sg13_lv_nmos w=2u l=2u
+* slow pair on lim2, shifted down to 0.45 of it so that vc stays above its sources and the linear range is wider
+XA2P lim2p s2p vss rhigh w=0.5u l=81u b=0                      ; 220 kohm
+XB2P s2p vss vss rhigh w=0.5u l=66u b=0                        ; 180 kohm
+XA2N lim2n s2n vss rhigh w=0.5u l=81u b=0
+XB2N s2n vss vss rhigh w=0.5u l=66u b=0
+XTS ts ib vss vss sg13_lv_nmos w=0.15u l=100u                 ; about 2 nA: 200 kHz
+XS1 gs s2p ts vss sg13_lv_nmos w=2u l=2u                      ; weak inversion; 4 um2 for 2.8 mV sigma, 0.1 mV at if1
+XS2 vc s2n ts vss sg13_lv_nmos w=2u l=2u
 
-* fast pair on lim1: degenerated, linear over lim1's swing
-XF1 g lim1p f1 vss sg13_lv_nmos w=8u l=0.5u
-XF2 h lim1n f2 vss sg13_lv_nmos w=8u l=0.5u
-XRF1 f1 fs vss rppd w=0.5u l=40u b=0                          ; 21 kohm: 42 uS, about 8 MHz with 15 kohm at the core
-XRF2 f2 fs vss rppd w=0.5u l=40u b=0
-XTF fs gt vss vss sg13_lv_nmos w=4u l=0.13u                  ; tail switch; as gt falls it starves the pair: the taper
-XRT fast gt vss rhigh w=0.5u l=49u b=0                        ; 133 kohm
-XCT gt vss cap_cmim w=14u l=14u                               ; 0.3 pF: 40 ns
-
-* power-down: state to zero
-XRS vc en d vdd sg13_lv_pmos w=1u l=0.13u
+* fast pair on lim1, shifted down to 0.7 of it: off in the slow phase, degenerated, linear over lim1's swing
+XA1P lim1p s1p vss rhigh w=0.5u l=22u b=0                      ; 60 kohm
+XB1P s1p vss vss rhigh w=0.5u l=51.5u b=0                      ; 140 kohm
+XA1N lim1n s1n vss rhigh w=0.5u l=22u b=0
+XB1N s1n vss vss rhigh w=0.5u l=51.5u b=0
+XF1 gf s1p f1 vss sg13_lv_nmos w=8u l=2u
+XF2 vc s1n f2 vss sg13_lv_nmos w=8u l=2u
+XRF1 f1 fs vss rhigh w=0.5u l=24u b=0                         ; 65 kohm: 9 uS at lim1 with 2 pF, 7 MHz with 15 kohm at the core
+XRF2 f2 fs vss rhigh w=0.5u l=24u b=0
+XTF fs gt vss vss sg13_lv_nmos w=1u l=1u                     ; tail switch; as gt falls it starves the pair: the taper
+XRU en fs vss rhigh w=0.5u l=1100u b=0                        ; 3 Mohm: once xtf lets go, fs rises to en and both sides go off alike
+XRT1 fast gt vss rhigh w=0.5u l=73.5u b=0                     ; 200 kohm
+XRT2 gt vss vss rhigh w=0.5u l=110u b=0                       ; 300 kohm: gt at 0.6 vdd while fast
+XCT gt vss cap_cmim w=16u l=16u                               ; 0.4 pF: 48 ns
 Cw1 vc vss 2f                                                 ; wire load
-Cw2 d vss 2f                                                  ; wire load
-Cw3 g vss 2f                                                  ; wire load
+Cw2 vr vss 2f                                                 ; wire load
+Cw3 gf vss 2f                                                 ; wire load
+Cw4 gs vss 2f                                                 ; wire load
 .ends pt_servo

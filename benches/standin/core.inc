@@ -3,9 +3,8 @@
 * Each side: srvX with 1 pF to vss, held at 0.5 V by the IF stage's virtual ground (its input resistance
 * rin). if1X = 0.55 V - rt times the differential part of the current into srvX, one pole at 50 MHz. The
 * common mode is held at 0.55 V by an ideal loop: it supplies the servo's 25 uA a side, as the core's does.
-* imb (A, a parameter of the instance): open-loop balance, imb/2 into srvp and out of srvn, so that the
-* servo nulls it by sinking imb/2 more from srvp and less from srvn.
-.subckt standin_core vss srvp srvn if1p if1n en imb=0 rt=15k rin=300
+* A bench injects the open-loop balance at srvp and srvn itself.
+.subckt standin_core vss srvp srvn if1p if1n en rt=15k rin=300
 Csp srvp vss 1p
 Csn srvn vss 1p
 Vsp srvp xsp 0
@@ -13,8 +12,6 @@ Vsn srvn xsn 0
 Rip xsp vg {rin}
 Rin xsn vg {rin}
 Vg vg vss 0.5
-Iip vss srvp {imb / 2}
-Iin srvn vss {imb / 2}
 * differential current into srv: idm = (i(vsp) - i(vsn)) / 2, out of each srv node into the IF stage
 Bp ip vss V = 0.55 - {rt} * (i(vsp) - i(vsn)) / 2
 Bn in vss V = 0.55 + {rt} * (i(vsp) - i(vsn)) / 2

@@ -1,0 +1,63 @@
+PairedTank wake_offset: the IF path's wake from power-down with +3 and -3 sigma of open-loop balance, no RF
+.include benches/supply.inc
+.include benches/standin/core.inc
+Xbias VDD VSS EN ib_lna ib_core ib_lim ib_srv pt_bias
+XDL1 ib_lna ib_lna VSS VSS sg13_lv_nmos w=2u l=1u
+XDL2 ib_core ib_core VSS VSS sg13_lv_nmos w=2u l=1u
+Xosh VDD VSS EN fast pt_oneshot
+Xcore VSS srvp srvn if1p if1n EN standin_core rt=15k
+Xlim VDD VSS VDDD VSSD if1p if1n lim1p lim1n lim2p lim2n RXD EN ib_lim pt_lim
+Xsrv VDD VSS lim1p lim1n lim2p lim2n srvp srvn fast EN ib_srv pt_servo
+* open-loop balance: half into srvp, half out of srvn (the servo must sink more from srvp)
+Iimp 0 srvp dc 12u
+Iimn srvn 0 dc 12u
+Ven EN 0 pwl(0 0 0.1n {vdd})
+Crxd RXD VSSD 50f
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+* typical step at if1 in mV (6 until the core gives its figure); sigma of the open-loop balance 8 uA
+let step_mv = 6
+let sig_ua = 8
+let hs = step_mv / 2
+let ihalf = 3 * sig_ua / 2 * 1e-6
+save v(if1p) v(if1n) v(fast) v(xsrv.vc) v(xsrv.vr) v(vdd_src) i(vvdd)
+* +3 sigma
+alter iimp dc = $&ihalf
+alter iimn dc = $&ihalf
+tran 50p 0.45u 0 50p
+let ed = (v(if1p) - v(if1n)) * 1e3
+meas tran e020 avg ed from=0.1975u to=0.2025u
+meas tran e040 avg ed from=0.3975u to=0.4025u
+meas tran fr when v(fast) = 0.6 fall=1
+let rp020 = e020 / hs
+let rp040 = e040 / hs
+let fast_us = fr * 1e6
+echo "fast_us = $&fast_us"
+echo "resid_p_020_hs = $&rp020"
+echo "resid_p_040_hs = $&rp040"
+set rpkeep = "$&rp040"
+set hskeep = "$&hs"
+set ihkeep = "$&ihalf"
+wrdata wake_p.dat ed v(fast) v(xsrv.vc) v(xsrv.vr)
+* -3 sigma
+let imh = -1 * $ihkeep
+alter iimp dc = $&imh
+alter iimn dc = $&imh
+tran 50p 0.45u 0 50p
+let ed = (v(if1p) - v(if1n)) * 1e3
+meas tran e020 avg ed from=0.1975u to=0.2025u
+meas tran e040 avg ed from=0.3975u to=0.4025u
+let rm020 = e020 / $hskeep
+let rm040 = e040 / $hskeep
+echo "resid_m_020_hs = $&rm020"
+echo "resid_m_040_hs = $&rm040"
+wrdata wake_m.dat ed v(fast) v(xsrv.vc) v(xsrv.vr)
+let r040 = abs($rpkeep)
+if abs(rm040) > r040
+  let r040 = abs(rm040)
+end
+echo "resid_040_hs = $&r040"
+.endc
+.end
