@@ -26,13 +26,13 @@ XPU gf gt en vdd sg13_lv_pmos w=0.15u l=10u                  ; weak: 0.3 uA with
 XRS vc s2n vr vss sg13_lv_nmos w=0.15u l=1u
 
 * slow pair on lim2, shifted down to 0.45 of it so that vc stays above its sources and the linear range is wider
-XA2P lim2p s2p vss rhigh w=0.5u l=81u b=0                      ; 220 kohm
-XB2P s2p vss vss rhigh w=0.5u l=66u b=0                        ; 180 kohm
-XA2N lim2n s2n vss rhigh w=0.5u l=81u b=0
-XB2N s2n vss vss rhigh w=0.5u l=66u b=0
+XA2P lim2p s2p vss rppd w=0.5u l=211u b=0                      ; 110 kohm; rppd, as rhigh matches to 5 % only
+XB2P s2p vss vss rppd w=0.5u l=173u b=0                        ; 90 kohm
+XA2N lim2n s2n vss rppd w=0.5u l=211u b=0
+XB2N s2n vss vss rppd w=0.5u l=173u b=0
 XTS ts ib vss vss sg13_lv_nmos w=0.15u l=100u                 ; about 2 nA: 200 kHz
-XS1 gs s2p ts vss sg13_lv_nmos w=2u l=2u                      ; weak inversion; 4 um2 for 2.8 mV sigma, 0.1 mV at if1
-XS2 vc s2n ts vss sg13_lv_nmos w=2u l=2u
+XS1 gs s2p ts vss sg13_lv_nmos w=4u l=4u                      ; weak inversion; 16 um2: 1.4 mV sigma, 3 mV at lim2
+XS2 vc s2n ts vss sg13_lv_nmos w=4u l=4u
 
 * fast pair on lim1, shifted down to 0.7 of it: off in the slow phase, degenerated, linear over lim1's swing
 XA1P lim1p s1p vss rhigh w=0.5u l=22u b=0                      ; 60 kohm

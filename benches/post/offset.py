@@ -1,8 +1,8 @@
-"""Post script of the offset bench: reads offset_sweep.dat (the swept current into srv, if1, RXD) and
-the operating point's if1 and VDDD/2 from run.log, and prints
+"""Post script of the offset bench: reads offset_sweep.dat (the swept differential current, if1p - if1n and
+RXD) and the operating point's if1p - if1n and VDDD/2 from run.log, and prints
 
-offset_mv   if1 where RXD first crosses VDDD/2 in the sweep, less if1 at the closed-loop operating
-            point, in mV (ptrx.dc.offset_at_trip); the decision offset referred to if1
+offset_mv   if1p - if1n where RXD first crosses VDDD/2 in the sweep, less its value at the closed-loop
+            operating point, in mV (ptrx.dc.offset_at_trip): the decision offset referred to if1
 """
 import os
 import sys
@@ -23,7 +23,7 @@ def body():
         head = fh.readline().split()
         data = np.loadtxt(fh, ndmin=2)
     x = data[:, 0]
-    if1 = data[:, head.index("v(if1)")]
+    if1 = data[:, head.index("if1d")]
     rxd = data[:, head.index("v(rxd)")]
     if1_op = io.read_log_value("if1_op_v")
     vmid = io.read_log_value("vmid_v")
