@@ -22,7 +22,17 @@ let step_mv = 6
 let sig_ua = 8
 let hs = step_mv / 2
 let ihalf = 3 * sig_ua / 2 * 1e-6
-save v(if1p) v(if1n) v(fast) v(xsrv.vc) v(xsrv.vr) v(vdd_src) i(vvdd)
+save v(if1p) v(if1n) v(fast) v(xsrv.vc) v(xsrv.vr) v(vdd_src) i(vvdd) i(vvddd) i(ven)
+* power-down: en held low for 50 ns
+alter @ven[pwl] = [ 0 0 1e-6 0 ]
+tran 50p 50n 0 50p
+meas tran ipd avg i(vvdd) from=40n to=50n
+meas tran ipdd avg i(vvddd) from=40n to=50n
+let idd_pd_na = -(ipd + ipdd) * 1e9
+echo "idd_pd_na = $&idd_pd_na"
+let vfull = v(vdd_src)[0]
+set vdds = "$&vfull"
+alter @ven[pwl] = [ 0 0 0.1e-9 $vdds ]
 * +3 sigma
 alter iimp dc = $&ihalf
 alter iimn dc = $&ihalf
@@ -37,6 +47,12 @@ let fast_us = fr * 1e6
 echo "fast_us = $&fast_us"
 echo "resid_p_020_hs = $&rp020"
 echo "resid_p_040_hs = $&rp040"
+meas tran iddw avg i(vvdd) from=0.40u to=0.45u
+meas tran ienw avg i(ven) from=0.40u to=0.45u
+let idd_ua = -iddw * 1e6
+let ien_ua = -ienw * 1e6
+echo "idd_ua = $&idd_ua"
+echo "ien_ua = $&ien_ua"
 set rpkeep = "$&rp040"
 set hskeep = "$&hs"
 set ihkeep = "$&ihalf"
