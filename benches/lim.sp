@@ -70,6 +70,8 @@ echo "tf_ns = $&tf_ns"
 alter ven dc = 0
 op
 let ipd = (-i(vvdd) - i(vvddd)) * 1e9
+let ipdl = (i(vml) - i(vvddd)) * 1e9
+echo "ipd_lim_na = $&ipdl"
 echo "ipd_na = $&ipd"
 print v(rxd)
 .endc

@@ -28,7 +28,7 @@ XRB3 vdd l3p vss rppd w=0.5u l=19u b=0
 * converter to one side
 XA4 cd l3n t4 vss sg13_lv_nmos w=3u l=0.15u
 XB4 cv l3p t4 vss sg13_lv_nmos w=3u l=0.15u
-XP4 cd cd vdd vdd sg13_lv_pmos w=4u l=0.2u                   ; mirror diode, pole above 1 GHz at 15 uA
+XP4 cd cd vdd vdd sg13_lv_pmos w=4u l=0.2u                   ; mirror diode, pole near 1 GHz at 30 uA
 XQ4 cv cd vdd vdd sg13_lv_pmos w=4u l=0.2u
 XRX cv cd vss rppd w=0.5u l=173u b=0                        ; 90 kohm across the mirror: sets cv's pole, no dc offset
 XEP cv en vdd vdd sg13_lv_pmos w=0.5u l=0.13u                ; en low: cv to vdd, so rxd is low

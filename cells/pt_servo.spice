@@ -8,23 +8,23 @@ XCR vr vss cap_cmim w=26u l=26u                              ; 1 pF: with the di
 
 * output pair: 50 uA steered between srvp and srvn
 * the dividers below return to the tail node to, so with en low (lim at vdd, tail off) no current flows
-XT0 to ib vss vss sg13_lv_nmos w=49u l=1u ng=4               ; 61 uA, 6.1 x XD0: 50 uA for the pair, 11 uA for the dividers
+XT0 to ib vss vss sg13_lv_nmos w=46u l=1u ng=4               ; 57 uA, 5.7 x XD0: 50 uA for the pair, 5 uA for the dividers
 XON srvn vc son vss sg13_lv_nmos w=8u l=0.5u ng=2             ; vc up: more from srvn
 XOP srvp vr sop vss sg13_lv_nmos w=8u l=0.5u ng=2
-XRON son to vss rppd w=1u l=11.5u b=0                         ; 3 kohm: 0.2 mS
+XRON son to vss rppd w=1u l=11.5u b=0                         ; 3 kohm: 0.2 mS, 1.2 pA/rtHz a side differential
 XROP sop to vss rppd w=1u l=11.5u b=0
 
 * integrator: c from vc to vr, a pmos mirror for each pair
 XCI vc vr cap_cmim w=36u l=36u                                ; 2 pF
 * both mirrors are fed from en, so with en low nothing flows through the pairs into vc
-XMDS gs gs en vdd sg13_lv_pmos w=0.166u l=5u                 ; slow mirror: small, so gs settles within the fast phase; 11 % wider than xmos for the dibl of vc 0.2 V below gs
+XMDS gs gs en vdd sg13_lv_pmos w=0.166u l=5u                 ; small: gs settles in the fast phase; 11 % over xmos for vc 0.2 V below gs (dibl)
 XMOS vc gs en vdd sg13_lv_pmos w=0.15u l=5u
-XMDF gf gf en vdd sg13_lv_pmos w=1.5u l=1u                     ; fast mirror: Vsg 0.58 V at 3 uA puts gf by vr (dibl); L 2 um for the dc gain
+XMDF gf gf en vdd sg13_lv_pmos w=1.5u l=1u                   ; Vsg 0.58 V at 3 uA puts gf by vr (dibl)
 XMOF vc gf en vdd sg13_lv_pmos w=1.5u l=1u
 * after the taper xpu lifts gf to en, so xmof stops in ns (a diode alone lets it leak nA for us)
 XPU gf gt en vdd sg13_lv_pmos w=0.15u l=10u                  ; weak: 0.3 uA with gt low, nA with gt at 0.6 vdd
 * with en low lim2 sits at vdd, so s2n turns xrs on and the state goes to zero; in use s2n is below vr
-XRS vc s2n vr vss sg13_lv_nmos w=0.15u l=1u
+XRS vc s2n vr vss sg13_lv_nmos w=0.15u l=1u                  ; shorts c in power-down only
 
 * slow pair on lim2, shifted down to 0.45 of it so that vc stays above its sources and the linear range is wider
 XA2P lim2p s2p vss rppd w=0.5u l=211u b=0                      ; 110 kohm; rppd, as rhigh matches to 5 % only
@@ -40,7 +40,7 @@ XA1P lim1p s1p vss rhigh w=0.5u l=22u b=0                      ; 60 kohm
 XB1P s1p to vss rhigh w=0.5u l=51.5u b=0                      ; 140 kohm
 XA1N lim1n s1n vss rhigh w=0.5u l=22u b=0
 XB1N s1n to vss rhigh w=0.5u l=51.5u b=0
-XF1 gf s1p f1 vss sg13_lv_nmos w=8u l=2u
+XF1 gf s1p f1 vss sg13_lv_nmos w=8u l=2u                      ; 3 uA a side; L 2 um for the fast phase's dc gain
 XF2 vc s1n f2 vss sg13_lv_nmos w=8u l=2u
 XRF1 f1 fs vss rhigh w=0.5u l=24u b=0                         ; 65 kohm: 9 uS at lim1 with 2 pF, 7 MHz with 15 kohm at the core
 XRF2 f2 fs vss rhigh w=0.5u l=24u b=0

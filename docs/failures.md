@@ -173,3 +173,54 @@ it (300 ns runs with RF at -20 dBm); the same holds for the LNA's other clamps, 
 is left in power-down: every block's bias comes from pt_bias's gated mirrors, so each local clamp is a
 second layer. The fault stays in the configuration as a listed miss; the design is not made weaker for
 it.
+
+## pt_lim, pt_servo, pt_oneshot: failures met in the second form
+
+### pt_lim: bandwidth lost at the converter's output (lim, typ)
+Seen: 62 dB to the inverter's input but only 96 to 108 MHz (build/lim0, build/lim1). Cause: the mirror-loaded
+converter's output node (cv) is high-impedance and carries the inverter's Miller capacitance at its trip point.
+Fix: a resistor across the mirror (cv to cd, 90 kohm), which sets the pole without a dc offset, and a smaller
+inverter: 57.2 to 58.4 dB, 181 to 185 MHz (build/lim4).
+
+### pt_lim: stage 2 starved at slow_hot with 0.70 V in (lim, slow_hot)
+Seen: gain to stage 3 of 15 dB at input common mode 0.70 V, slow_hot (build/lim2). Cause: stage 1's drop
+(tail current from the constant-gm bias times an rppd load) grows 40 % from typ to slow_hot, so lim1 fell to
+0.44 V at 1.08 V and stage 2's tail left saturation. Fix: drops of 0.40 V at typ (0.56 V at slow_hot): 48.4 to
+55.0 dB at slow_hot over the window (build/lim_final), still under 54 dB at 0.70 V (open).
+
+### pt_servo: output pair out of saturation with a reference tied to vdd (wake_offset, typ)
+Seen: the error at if1 grew to -100 and +250 mV after the fast phase (build/wo0). Cause: the first form took
+the output pair's reference from the pmos mirror's diode (vdd - 0.35 V); with drains at srv (0.5 V) the pair
+was in triode in the slow phase. Fix: a reference tied to vss (vr at 0.52 en) and the integrating capacitor
+from vc to vr, so vr's noise is common to both gates and the state is reset with it.
+
+### pt_servo: fast pair leaking between the mirror and vc (servo_loop, typ)
+Seen: slow-phase loop gain 3.8 and 0.2 V at lim2 (build/sl2). Cause: with the fast tail off, the fast pair's
+two devices formed a path from the mirror's gate to vc (vc 0.6 V below their gates at lim1). Fix: the pairs'
+gates from dividers of lim1 (0.7) and lim2 (0.45), so vc stays above their sources and the fast pair is off.
+
+### pt_servo: shared mirror's dibl at nA (servo_loop, typ)
+Seen: 0.6 mV at if1 in the slow phase with one mirror for both pairs (build/sl3). Cause: at nA the mirror is
+in weak inversion, where 0.33 V of Vds difference (gate near vdd - 0.25 V, vc at 0.6 V) is a 20 % current
+error. Fix: a small slow mirror of its own, long, and 11 % wider on the diode side: 0.03 mV (build/off5).
+
+### pt_servo: charge left on the fast mirror's gate at the end of the taper (wake_offset, typ)
+Seen: 6 to 13 mV of error at if1 after the fast phase, growing like the logarithm of time (build/wo1, wo3).
+Cause: once the fast pair stops, the mirror's diode charges its gate only with its own weak-inversion current,
+so the output device keeps feeding vc nA for microseconds. Fix: a weak pmos (xpu, gate gt) that lifts the gate
+to en after the taper, and a 4 Mohm pull-up on the pair's common node so both devices go off alike:
+0.32 / 0.51 half step at 0.40 us (build/wo24).
+
+### pt_servo: slow mirror settling after wake (wake_offset, typ)
+Seen: a drift of -0.6 mV per 50 ns after the fast phase (build/wo6). Cause: a 0.15 um by 20 um slow mirror's
+gate (60 fF) charged by nA from power-down took microseconds. Fix: 0.15 um by 5 um (build/wo11).
+
+### pt_servo: 21 uA in power-down (wake_offset, typ)
+Seen: idd_pd_na 21439 (build/wo21). Cause: the input dividers returned to vss, and lim sits at vdd through
+the limiter's loads in power-down. Fix: the dividers return to the output pair's tail node, which floats with
+the tail off: 107 nA for bias, limiter, servo and one-shot together at typ (build/wo22).
+
+### pt_oneshot: fourteen transistors (startup)
+Seen: the first cut's one-shot held an enable inverter, charge and discharge switches, a latch, a nand.
+Fix: the timing rc charged from en itself and a pmos detector sourced from en, with a latch pmos (seven
+transistors): fast_us 0.168 to 0.226 over the five corners (build/st0).
