@@ -24,7 +24,7 @@ let iddd = -i(vvddd) * 1e6
 echo "idd_ua = $&idd"
 echo "ivddd_ua = $&iddd"
 * gain to the inverter's input and to stage 3, input common mode 0.45, 0.575 and 0.70 V
-* the inverter input sits at a rail at dc, so the gain is taken at 1 MHz with the offset nulled by a dc shift
+* gain taken at 1 MHz, bandwidth where it is 3 dB down
 foreach vc 0.45 0.575 0.70
   alter vcm dc = $vc
   ac dec 20 100k 10g
