@@ -17,7 +17,7 @@ def _decode_dat(out):
 
 
 def wake(out, png):
-    """RXD and if1 (with ifr) from enable to the end of the run, packet boundaries marked."""
+    """if1p - if1n and RXD from enable to the end of the run, packet boundaries marked."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -26,13 +26,11 @@ def wake(out, png):
     with open(path) as fh:
         head = fh.readline().split()
         data = np.loadtxt(fh, ndmin=2)
-    col = {n: data[:, head.index(n)] for n in ("time", "rxd", "if1", "ifr")}
+    col = {n: data[:, head.index(n)] for n in ("time", "rxd", "if1p", "if1n")}
     t_us = col["time"] * 1e6
     fig, (ax1, ax2) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.2), dpi=100)
-    ax1.plot(t_us, col["if1"] * 1e3, lw=0.7, label="if1")
-    ax1.plot(t_us, col["ifr"] * 1e3, lw=0.7, label="ifr (limiter reference)")
-    ax1.set_ylabel("mV")
-    ax1.legend(loc="upper right", fontsize=7)
+    ax1.plot(t_us, (col["if1p"] - col["if1n"]) * 1e3, lw=0.7)
+    ax1.set_ylabel("if1p - if1n (mV)")
     ax2.plot(t_us, col["rxd"], lw=0.7, color="k")
     ax2.set_ylabel("RXD (V)")
     ax2.set_xlabel("time from EN rising (us)")
