@@ -1,62 +1,108 @@
-PairedTank mixer core alone: operating point, headroom and CW step with ideal 24 GHz drive at rf and lo
-* Figures: the core's operating point (vrf, vlo, stack current, lower-FET Vds headroom, if1, ifr), and
-* if1 with 16 mV peak at rf and lo at phase 90, 80.5 and 99.5 degrees (lo leading rf), srv held at its
-* RF-off value by a bench servo; core_noise_if1_mv = rms noise at if1 (RF off), 0.1 MHz..10 GHz; core_step_mv = if1(80.5 deg) - if1(99.5 deg), core_ped_mv = if1(90) - if1(off).
+PairedTank core alone: operating point, balance, IF pole, noise and CW step with ideal 24 GHz drive
 .include benches/supply.inc
+.option method=trap
 .param arf = 16m
+.param alo = 40m
+* pre-warped 24.0 GHz at h = 1 ps (ptrx.stimulus.prewarp)
+.param frf = 23.9546753621e9
 Xbias VDD VSS EN ib_lna ib_core ib_lim ib_srv pt_bias
 Rl1 ib_lna VSS 40k
 Rl3 ib_lim VSS 40k
 Rl4 ib_srv VSS 40k
-Xcore VDD VSS rf lo vrf vlo srv if1 ifr EN ib_core pt_core
+Vicore VDD vddc dc 0
+Xcore vddc VSS rf lop lon vrf vlo srvp srvn if1p if1n fast EN ib_core pt_core
+
+* servo stand-in: 25 uA sinks; a bench loop sets if1p = if1n at the operating point, then is held
+Isp srvp 0 dc 25u
+Isn srvn 0 dc 25u
+Gbp srvp 0 if1n if1p 5m
+Gbn srvn 0 if1p if1n 5m
+Ihp srvp 0 dc 0 ac 1
+Ihn srvn 0 dc 0 ac -1
+
+* 24 GHz drive: gate 0 off, 1 on; lop phase against rf 90, 80.5 (mark), 99.5 (space) degrees
 Vgate gate 0 PWL(0 0 19.99n 0 20n 1)
-Vth th 0 PWL(0 1.5708 40n 1.5708 40.01n 1.4050 60n 1.4050 60.01n 1.7366)
-Brf rf 0 V = v(vrf) + {arf} * v(gate) * sin(2 * pi * 24e9 * time)
-Blo lo 0 V = v(vlo) + {arf} * v(gate) * sin(2 * pi * 24e9 * time + v(th))
-Gsrv 0 srv if1 ifr 10m
-Isrv 0 srv dc 0 ac 1
+Vph ph 0 PWL(0 1.570796 40n 1.570796 40.01n 1.404990 60n 1.404990 60.01n 1.736603)
+Brf rf 0 V = v(vrf) + {arf} * v(gate) * sin(6.283185307 * {frf} * time)
+Blop lop 0 V = v(vlo) + {alo} * v(gate) * sin(6.283185307 * {frf} * time + v(ph))
+Blon lon 0 V = v(vlo) - {alo} * v(gate) * sin(6.283185307 * {frf} * time + v(ph))
 Ven EN 0 dc {vdd}
+Vfast fast 0 dc 0
+
 .control
 set num_threads=1
 op
 let vsup = v(vdd_src)
 let vbias_rc = v(xbias.ns) - v(xbias.nr)
 .include benches/bias_check.inc
-let ist = -i(vvdd)
-print v(vrf) v(vlo) v(xcore.mm) v(srv) v(if1) v(ifr) ist
-let isrv = 10m * (v(if1) - v(ifr))
-echo "srv_hold_ua = $&isrv"
-let isrv_a = isrv
-alter gsrv gain = 0
-alter isrv dc = $&isrv_a
-ac dec 20 1e6 10e9
-let zt = mag(v(if1))
+
+* operating point
+let idd_ma = 1e3 * i(vicore)
+let ia_ma = 1e3 * @n.xcore.xa1.nsg13_lv_nmos[ids]
+let bal = 5m * (v(if1n) - v(if1p))
+let balance_ua = 2e6 * bal
+let vrf_v = v(vrf)
+let vlo_v = v(vlo)
+let srvp_v = v(srvp)
+let srvn_v = v(srvn)
+let if1p_v = v(if1p)
+let if1n_v = v(if1n)
+let pg_v = v(xcore.pg)
+let mid_v = v(xcore.ma)
+echo "idd_ma = $&idd_ma"
+echo "istack_ma = $&ia_ma"
+echo "balance_ua = $&balance_ua"
+echo "vrf_v = $&vrf_v"
+echo "vlo_v = $&vlo_v"
+echo "srvp_v = $&srvp_v"
+echo "srvn_v = $&srvn_v"
+echo "if1p_v = $&if1p_v"
+echo "if1n_v = $&if1n_v"
+echo "pg_v = $&pg_v"
+echo "mid_v = $&mid_v"
+
+* hold the balance, open the bench loop
+let hold = bal
+alter gbp gain = 0
+alter gbn gain = 0
+alter ihp dc = $&hold
+let holdn = -hold
+alter ihn dc = $&holdn
+
+* IF pole: differential transimpedance
+ac dec 40 1e5 1e10
+let zt = mag(v(if1p) - v(if1n)) / 2
 let zt0 = zt[0]
-let zt3 = 0.7071 * zt[0]
-meas ac f3db when zt = zt3 fall=1
-let zk = zt0 / 1e3
-echo "core_zt_kohm = $&zk"
+let zt3 = 0.7071 * zt0
+meas ac fpole when zt = zt3 fall=1
+let if_pole_mhz = fpole / 1e6
+let zt_kohm = zt0 / 1e3
+echo "zt_kohm = $&zt_kohm"
+echo "if_pole_mhz = $&if_pole_mhz"
 destroy
-* output noise at if1 (RF off, srv held), integrated 0.1 MHz to 10 GHz: the mixer, load and IF stage
-noise v(if1) isrv dec 20 1e5 1e10
+
+* differential noise at if1, 10 kHz to 150 MHz, RF off
+noise v(if1p, if1n) ihp dec 40 1e4 1.5e8
 setplot noise2
-let nmv = 1e3 * onoise_total
-echo "core_noise_if1_mv = $&nmv"
+let noise_mv = 1e3 * onoise_total
+echo "noise_mv = $&noise_mv"
 setplot noise1
-let sv = onoise_spectrum
-print frequency[0] sv[0] frequency[40] sv[40] frequency[60] sv[60] frequency[80] sv[80] frequency[100] sv[100] frequency[120] sv[120] frequency[140] sv[140] frequency[160] sv[160]
-save v(if1) v(srv)
-tran 20p 80n 0 1p
-meas tran if_off avg v(if1) from=10n to=20n
-meas tran if_90 avg v(if1) from=30n to=40n
-meas tran if_m avg v(if1) from=50n to=60n
-meas tran if_s avg v(if1) from=70n to=80n
-meas tran rip pp v(if1) from=35n to=40n
-let stp = 1e3 * (if_m - if_s)
-let ped = 1e3 * (if_90 - if_off)
-let ripmv = 1e3 * rip
-echo "core_step_mv = $&stp"
-echo "core_ped_mv = $&ped"
-echo "core_ripple_mv = $&ripmv"
+destroy
+
+* CW transient: off, 90, mark, space; 20 ns each
+save v(if1p) v(if1n) v(srvp) v(srvn)
+tran 50p 80n 0 1p
+let vd = v(if1p) - v(if1n)
+meas tran d_off avg vd from=12n to=20n
+meas tran d_ctr avg vd from=32n to=40n
+meas tran d_mark avg vd from=52n to=60n
+meas tran d_space avg vd from=72n to=80n
+meas tran rip pp vd from=36n to=40n
+let step_mv = 1e3 * (d_mark - d_space)
+let pedestal_steps = (d_ctr - d_off) / (d_mark - d_space)
+let ripple_mv = 1e3 * rip
+echo "step_mv = $&step_mv"
+echo "pedestal_steps = $&pedestal_steps"
+echo "ripple_mv = $&ripple_mv"
 .endc
 .end

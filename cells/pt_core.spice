@@ -1,48 +1,91 @@
-* pt_core: the drawn core - stacked dual-gate NMOS mixer, replica-set PMOS load, gate bias (vrf, vlo)
-* and IF stage 1, a resistive-feedback transimpedance amplifier whose input is the mixer drain node.
-* Ports: vdd, vss supply; rf in (lower gate, RF via DC block, biased at vrf); lo in (upper gate, biased
-*   at vlo through the tank2 coil); vrf out (~0.75 V typ, DC bias for rf, 1 pF to vss); vlo out (~1.01 V
-*   typ, cold end of tank2 coil, 1 pF to vss); srv in (servo current into the TIA input node srv);
-*   if1 out (TIA output, ~0.7 V DC); ifr out (no-signal replica of if1, the limiter's reference);
-*   en in (CMOS, low = all off, bias nodes to rails); ib in (10 uA sourced by pt_bias, sunk here).
-* Budget: 0.5 mA stack, 0.3 mA IF stage and bias; step at if1 >= 6 mV typ (-50 dBm lp, 16 mV at rf/lo);
-*   IF bandwidth >= 60 MHz; 48 GHz ripple at if1 <= 1 mV.
-.subckt pt_core vdd vss rf lo vrf vlo srv if1 ifr en ib
-* --- enable: enb = not en; bias nodes to rails when en is low
-XEI1 enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1        ; enable inverter, static current 0
-XEI2 enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XEP1 pb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1           ; en low: PMOS bias line to vdd, all PMOS sources off
-XEN1 ib enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1        ; en low: ib node to vss
-XEN2 vrf enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1       ; en low: vrf to vss, stack off
-XEN3 vlo enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1       ; en low: vlo to vss
-XEN4 if1 enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1       ; en low: if1 to vss
-XEN5 ifr enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1       ; en low: ifr to vss
-* --- bias: ib 10 uA -> NMOS diode -> 31 uA into PMOS diode pb
-XD0 ib ib vss vss sg13_lv_nmos w=2u l=1u ng=1               ; ib diode, pin at ~0.55 V; L 1 um for matching
-XMA pb ib vss vss sg13_lv_nmos w=5u l=1u ng=1              ; ~31 uA (CLM at its Vds adds ~20%): 1/16 of the stack current
-XP0 pb pb vdd vdd sg13_lv_pmos w=3u l=0.5u ng=1             ; PMOS diode, 31.25 uA; the unit of every PMOS source here
-XCP pb vdd cap_cmim w=25.8u l=25.8u                         ; 1 pF: holds pb against the 24 GHz swing that XPL's Cgd couples from srv
-* --- replica stack (1/16): sets vrf so the main stack runs at 16 x 31.25 uA = 0.5 mA
-XP1 vrf pb vdd vdd sg13_lv_pmos w=3u l=0.5u ng=1            ; 31.25 uA into the replica stack
-XR2 vrf vlo rm vss sg13_lv_nmos w=0.6u l=0.13u ng=1          ; replica upper FET: 0.6u not 0.5u (1/16), as its drain sits 0.15 V above srv (DIBL at l=0.13u); 0.5u left 85 uA of load excess, 0.6u leaves 7 uA
-XR1 rm vrf vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1            ; replica lower FET, gate = its own stack's drain (diode); scaled with XR2
-XCR vrf vss cap_cmim w=25.8u l=25.8u                        ; 1 pF: vrf stiff at RF, loop compensation
-* --- vlo: a narrow NMOS diode at the unit current
-XP2 vlo pb vdd vdd sg13_lv_pmos w=12u l=0.5u ng=4           ; 125 uA (4 units): charges pt_phs's 4 pF at vlo in ~35 ns; 31 uA took 0.4 us to settle
-XC2 vlo vlo vss vss sg13_lv_nmos w=0.6u l=0.5u ng=4           ; 4 narrow fingers at 31 uA each (gm 4x, tau ~10 ns); narrow diode: Vgs = Vth + ~2 Vov, so Vds of XM1 = vlo - Vgs2 ~ Vov (tracks the knee)
-* (no capacitor at vlo here: pt_phs's 4 pF at the tank2 coil's cold end is its RF ground)
-* --- main stack and load
-XM1 mm rf vss vss sg13_lv_nmos w=8u l=0.13u ng=4            ; lower FET, rf (fixed first-cut size)
-XM2 srv lo mm vss sg13_lv_nmos w=8u l=0.13u ng=4             ; upper FET, lo (fixed first-cut size)
-XPL srv pb vdd vdd sg13_lv_pmos w=48u l=0.5u ng=16           ; load = 16 x XP1 = 0.5 mA, matched to the replica column
-* --- IF stage 1: NMOS common source with PMOS source, Rf from if1 to srv (srv is the mixer drain node)
-XT1 if1 srv vss vss sg13_lv_nmos w=2u l=0.2u ng=1            ; input device; Vgs at 156 uA puts srv (0.71 V typ) near vrf, the replica's drain level: load excess -25..+14 uA over corners (w=4u: 0.61 V, 18..95 uA)
-XT2 if1 pb vdd vdd sg13_lv_pmos w=15u l=0.5u ng=5           ; 156 uA (5 x XP0)
-XRF if1 srv vss rppd w=0.5u l=96u b=0                        ; feedback resistor, sets the transimpedance
-XCF srv vss cap_cmim w=24u l=24u                            ; 0.9 pF: shunts the 24/48 GHz drain current (0.2 pF left 13 mV p-p at if1); IF pole stays at 110 MHz
-* --- replica IF stage (1/4), no signal: ifr
-XT1R ifr mdr vss vss sg13_lv_nmos w=0.5u l=0.2u ng=1          ; 1/4 of XT1 at 1/4 of its current: ifr = if1's DC
-XT2R ifr pb vdd vdd sg13_lv_pmos w=3.75u l=0.5u ng=1
-XRFR ifr mdr vss rppd w=0.5u l=96u b=0
-XCFR ifr vss cap_cmim w=18u l=18u                           ; 0.5 pF: quiet reference
+.subckt pt_core vdd vss rf lop lon vrf vlo srvp srvn if1p if1n fast en ib
+
+* fast inverter
+XFI1 fastb fast vss vss sg13_lv_nmos w=0.5u l=0.13u
+XFI2 vdd fastb vss rhigh w=0.5u l=184u b=0                      ; 500 kohm pull-up: 2.4 uA only while fast, one device less
+
+* bias from ib
+XD0 ib ib vss vss sg13_lv_nmos w=16u l=1u ng=4                ; 10 uA from pt_bias; W/L 16 so the tail keeps 0.1 V of Vds
+XNM pb ib vss vss sg13_lv_nmos w=32u l=1u ng=8                ; 23 uA into pb
+XPD pb pb vdd vdd sg13_lv_pmos w=4u l=1u                      ; 23 uA diode, the PMOS unit
+XPR rt pb vdd vdd sg13_lv_pmos w=16u l=1u ng=4                ; 92 uA into the replica
+XJA if1p pb vdd vdd sg13_lv_pmos w=16u l=1u ng=4              ; 94 uA, IF stage A
+XJB if1n pb vdd vdd sg13_lv_pmos w=16u l=1u ng=4              ; 80 uA, IF stage B
+XCT ct ib vss vss sg13_lv_nmos w=64u l=1u ng=16               ; 32 uA common-mode pair tail
+
+* replica stack
+XRS rt rd vss rppd w=1u l=3.85u b=0                           ; 1 kohm: vlo 98 mV above vrf, lower FET drain at 0.12 V
+XR2 rd rt rm vss sg13_lv_nmos w=3.5u l=0.18u ng=2             ; upper, 1/3.4 of XA2: 0.305 mA a stack
+XR1 rm rd vss vss sg13_lv_nmos w=3.5u l=0.18u ng=2            ; lower, 1/3.4 of XA1
+
+* vrf and vlo filters, bypassed while fast
+XRFR rd vrf vss rhigh w=0.5u l=1470u b=0                       ; 4 Mohm
+XCFR vrf vss cap_cmim w=36.5u l=36.5u                         ; 2 pF: 20 kHz
+XBR rd fastb vrf vdd sg13_lv_pmos w=8u l=0.13u ng=2            ; bypass
+XRFL rt vlo vss rhigh w=0.5u l=1470u b=0                       ; 4 Mohm
+XCFL vlo vss cap_cmim w=25.8u l=25.8u                         ; 1 pF, with pt_phs's 4 pF: 8 kHz
+XBL rt fastb vlo vdd sg13_lv_pmos w=8u l=0.13u ng=2            ; bypass
+
+* signal stacks: A (lop) into srvp, B (lon) into srvn
+XA1 ma rf vss vss sg13_lv_nmos w=12u l=0.18u ng=8             ; triode at 0.12 V: K12 6.7 mA/V2 at 24 GHz
+XGA lop ga vss rppd w=2u l=1.3u b=0                           ; 200 ohm: lags lo 25 deg into the upper gate, the detector's null back to 90
+XA2 srvp ga ma vss sg13_lv_nmos w=12u l=0.18u ng=8            ; 12 um x 0.18 um (stand-in area): balance sigma 6.5 uA, 16 x 0.13 gave 10
+XB1 mb rf vss vss sg13_lv_nmos w=12u l=0.18u ng=8
+XGB lon gb vss rppd w=2u l=1.3u b=0
+XB2 srvn gb mb vss sg13_lv_nmos w=12u l=0.18u ng=8
+
+* matched loads
+XLA srvp pg sla vdd sg13_lv_pmos w=64u l=0.5u ng=16           ; 0.33 mA; W/L 128 for headroom at slow_hot
+XSLA vdd sla vss rppd w=4u l=4.5u b=0                          ; 300 ohm: the load's noise and mismatch / 1.6
+XLB srvn pg slb vdd sg13_lv_pmos w=64u l=0.5u ng=16
+XSLB vdd slb vss rppd w=4u l=4.5u b=0
+
+* IF first stages
+XIA if1p srvp vss vss sg13_lv_nmos w=4u l=0.5u              ; 92 uA, Vgs 0.54 V: if1 inside 0.45 to 0.70 V
+XIB if1n srvn vss vss sg13_lv_nmos w=4u l=0.5u
+XFA if1p srvp vss rppd w=0.5u l=19.2u b=0                     ; 10 kohm transimpedance
+XFB if1n srvn vss rppd w=0.5u l=19.2u b=0
+XKA if1p srvp cap_cmim w=14u l=14u                            ; 0.3 pF: IF pole 44 MHz
+XKB if1n srvn cap_cmim w=14u l=14u
+XSA srvp vss cap_cmim w=18u l=18u                             ; 0.5 pF: 24 GHz drain current to ground
+XSB srvn vss cap_cmim w=18u l=18u
+XOD if1p if1n cap_cmim w=12u l=12u                            ; 0.2 pF: ripple 0.7 mV
+
+* common-mode loop
+XMA1 if1p cmi vss rhigh w=0.5u l=18.4u b=0                    ; 50 kohm: the sense pole near 100 MHz
+XMA2 if1n cmi vss rhigh w=0.5u l=18.4u b=0
+XMB1 srvp cms vss rhigh w=0.5u l=18.4u b=0
+XMB2 srvn cms vss rhigh w=0.5u l=18.4u b=0
+XC1 pd cmi c1 vss sg13_lv_nmos w=4u l=1u                      ; if1 low: less into pd; small gate for the sense pole
+XE1 c1 ct vss rhigh w=0.5u l=1.1u b=0                           ; 3 kohm: loop gain 13
+XC2 cx cms c2 vss sg13_lv_nmos w=4u l=1u
+XE2 c2 ct vss rhigh w=0.5u l=1.1u b=0
+XRX vdd cx vss rhigh w=0.5u l=7.35u b=0                       ; 20 kohm: cx near pd at balance, yet room for the whole tail
+XCD pd pd sd vdd sg13_lv_pmos w=16u l=0.5u ng=4               ; 16 uA, near weak inversion: pd set by XSD
+XSD vdd sd vss rhigh w=0.5u l=4.4u b=0                           ; 12 kohm: pd swings 0.2 V beyond pg's level, so pg slews in the fast phase
+XRG pd pg vss rhigh w=0.5u l=1470u b=0                         ; 4 Mohm
+XCG pg vdd cap_cmim w=25.8u l=25.8u                           ; 1 pF, with the loads' 0.6 pF: 25 kHz
+XBG pd fast pg vss sg13_lv_nmos w=0.5u l=2u                    ; bypass, 40 kohm: loop 24 MHz, 39 deg while fast
+
+* power-down
+XEP pb en vdd vdd sg13_lv_pmos w=1u l=0.13u                     ; mirrors off: they multiplied XNM's leakage to 6 uA at fast_hot
+XEG pg en vdd vdd sg13_lv_pmos w=1u l=0.13u                     ; loads off
+
+* wire loads
+CW1 srvp vss 5f ; wire load
+CW2 srvn vss 5f ; wire load
+CW3 if1p vss 5f ; wire load
+CW4 if1n vss 5f ; wire load
+CW5 pg vss 5f ; wire load
+CW6 pb vss 5f ; wire load
+CW7 rt vss 2f ; wire load
+CW8 rd vss 2f ; wire load
+CW9 cmi vss 2f ; wire load
+CW10 cms vss 2f ; wire load
+CW11 pd vss 2f ; wire load
+CW12 ma vss 2f ; wire load
+CW13 mb vss 2f ; wire load
+CW14 ga vss 2f ; wire load
+CW15 gb vss 2f ; wire load
+CW16 cx vss 2f ; wire load
 .ends pt_core

@@ -173,3 +173,49 @@ it (300 ns runs with RF at -20 dBm); the same holds for the LNA's other clamps, 
 is left in power-down: every block's bias comes from pt_bias's gated mirrors, so each local clamp is a
 second layer. The fault stays in the configuration as a listed miss; the design is not made weaker for
 it.
+
+## pt_core: failures met in the second form
+
+### Stacks of 16 um by 0.13 um FETs miss the balance row
+Seen: two stacks of 16 um by 0.13 um FETs at 0.32 to 0.46 mA differ by 10 to 13 uA sigma in current
+over 30 samples (runs build/mmA, build/mm at typ), against 8 uA for nominal plus 5 sigma within 40 uA.
+Cause: threshold mismatch times the stack's transconductance, and the kit's 2 nm length draw per
+instance, which moves a 0.13 um FET's current by 2 to 3 uA. At one gate area the ratio of K12 to that
+sigma is the same for every shape (about 1.3 mA/V2 per uA, DC sweeps build/geo0 to build/geo15), so
+only a lower K12 lowers the sigma. Fix: 12 um by 0.18 um FETs (the stand-in's gate area) at 0.305 mA:
+balance sigma 6.5 uA (build/b5), K12 6.7 mA/V2 at 24 GHz.
+
+### The detector's null sat 23 degrees from 90 at 24 GHz
+Seen: with lop at 90 degrees from rf the differential output moved by -1.4 steps (run build/c1, typ).
+Cause: the upper FET runs below its fT at 24 GHz, so its gate capacitance feeds lo into the middle node
+ahead of its gm; the cross term follows cos(phi + 23 deg) (stack alone, build/rfk2). A capacitor to the
+middle node corrects the phase but loses 40 to 70% of K12 (build/rfk3, build/rfk4). Fix: 200 ohm in
+series with each upper gate lags lo by the same angle and raises K12 a little: pedestal 0.16 step at
+typ (build/c9). The 200 ohm damps tank2 too, which pt_phs can count in its own damping.
+
+### The common-mode loop ran out of headroom at slow_hot
+Seen: if1 100 mV above srv at slow_hot, pg at 0.15 V (build/c5c). Cause: with 400 ohm under each load
+and W/L 32 the loads needed 0.93 V of gate drive, which left the sensing pair's drain (pd) below its
+tail node. Fix: loads of W/L 128 over 300 ohm, a pair of W/L 4, the tail mirror in weak inversion, and
+XC2's drain on 20 kohm instead of vdd: if1 within -24 to +82 mV of srv over the corners (build/c9).
+
+### The common-mode loop woke slowly, and rang while fast
+Seen: pg reached its level only at 250 ns, and if1's mean drifted 43 mV after the fast phase (build/w2);
+lowering the bypass resistance made the fast loop unstable (phase margin -4 to 17 degrees, build/lg_v1f
+to build/lg_v3f, build/lg_cf before the fix). Cause: pd, a diode, moved only 40 mV beyond pg's final
+level with the whole tail in it, so pg settled through the bypass's RC; a faster RC put the loop's
+crossover near the IF pole. Fix: 12 kohm over the diode (pd overdrives pg by 0.2 V), 1 pF at pg, 3 kohm
+in each source of the pair (loop gain 13) and a 40 kohm bypass: 24 MHz and 39 degrees while fast
+(34 to 52 degrees over the corners, build/lg_cf), 0.25 MHz and 94 degrees after (build/lg_cs); pg
+settled by 0.2 us and if1's mean moves 3 mV after the fast phase at typ (build/w6).
+
+### Power-down current of 6 uA at fast_hot
+Seen: pdn_ua 6.0 at fast_hot in core_wake (build/w4). Cause: with ib at zero, XNM's leakage through the
+PMOS diode was copied 12 times by the replica and IF sources, and the common-mode diode left the loads'
+gate 0.15 V below vdd. Fix: pb and pg pulled to vdd while en is low; the fast inverter's PMOS became a
+500 kohm pull-up to keep 26 devices: 0.65 uA at fast_hot, 0.02 uA at typ (build/w6).
+
+### Load noise
+Seen: each PMOS load gave 20% of the if1 noise power, with gate-current noise (igig) in it (build/c2,
+typ; 0.73 mV against a 7.6 mV step). Fix: 300 ohm under each load: the loads' share fell to 8% each
+and the noise to 0.67 mV (build/c5).
