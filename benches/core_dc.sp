@@ -78,6 +78,7 @@ meas ac fpole when zt = zt3 fall=1
 let if_pole_mhz = fpole / 1e6
 let zt_kohm = zt0 / 1e3
 echo "zt_kohm = $&zt_kohm"
+set ztd = "$&zt0"
 echo "if_pole_mhz = $&if_pole_mhz"
 destroy
 
@@ -101,8 +102,11 @@ meas tran rip pp vd from=36n to=40n
 let step_mv = 1e3 * (d_mark - d_space)
 let pedestal_steps = (d_ctr - d_off) / (d_mark - d_space)
 let ripple_mv = 1e3 * rip
+* k12 of a stack at the pins, from the step: mark minus space is K12 arf alo 2 sin(9.5 deg) a stack
+let k12 = 1e3 * (d_mark - d_space) / $ztd / (0.016 * 0.040 * 0.330095)
 echo "step_mv = $&step_mv"
 echo "pedestal_steps = $&pedestal_steps"
 echo "ripple_mv = $&ripple_mv"
+echo "k12 = $&k12"
 .endc
 .end
