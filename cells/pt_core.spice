@@ -15,15 +15,15 @@ XCT ct ib vss vss sg13_lv_nmos w=64u l=1u ng=16               ; 32 uA common-mod
 
 * replica stack
 XRS rt rd vss rppd w=1u l=3.85u b=0                           ; 1 kohm: vlo 98 mV above vrf, lower FET drain at 0.12 V
-XR2 rd rt rm vss sg13_lv_nmos w=3.5u l=0.18u ng=2             ; upper, 1/3.4 of XA2: 0.305 mA a stack
-XR1 rm rd vss vss sg13_lv_nmos w=3.5u l=0.18u ng=2            ; lower, 1/3.4 of XA1
+XR2 rd rt rm vss sg13_lv_nmos w=3.3u l=0.18u ng=2             ; upper, 1/3.6 of XA2: 0.32 mA a stack
+XR1 rm rd vss vss sg13_lv_nmos w=3.3u l=0.18u ng=2            ; lower, 1/3.6 of XA1
 
 * vrf and vlo filters, bypassed while fast
 XRFR rd vrf vss rhigh w=0.5u l=1470u b=0                       ; 4 Mohm
-XCFR vrf vss cap_cmim w=36.5u l=36.5u                         ; 2 pF: 20 kHz
+XCFR vrf vss cap_cmim w=25.8u l=25.8u                         ; 1 pF: 40 kHz; more slowed the wake at slow_cold
 XBR rd fastb vrf vdd sg13_lv_pmos w=8u l=0.13u ng=2            ; bypass
 XRFL rt vlo vss rhigh w=0.5u l=1470u b=0                       ; 4 Mohm
-XCFL vlo vss cap_cmim w=25.8u l=25.8u                         ; 1 pF, with pt_phs's 4 pF: 8 kHz
+XCFL vlo vss cap_cmim w=18.3u l=18.3u                         ; 0.5 pF, with pt_phs's 4 pF: 9 kHz
 XBL rt fastb vlo vdd sg13_lv_pmos w=8u l=0.13u ng=2            ; bypass
 
 * signal stacks: A (lop) into srvp, B (lon) into srvn

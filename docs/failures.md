@@ -219,3 +219,10 @@ gate 0.15 V below vdd. Fix: pb and pg pulled to vdd while en is low; the fast in
 Seen: each PMOS load gave 20% of the if1 noise power, with gate-current noise (igig) in it (build/c2,
 typ; 0.73 mV against a 7.6 mV step). Fix: 300 ohm under each load: the loads' share fell to 8% each
 and the noise to 0.67 mV (build/c5).
+
+### vrf and vlo slewed past the fast phase at slow_cold
+Seen: vrf 72 mV and vlo 73 mV short of their level at 0.2 us, 3 mV at 0.25 us (core_wake, build/w7,
+slow_cold). Cause: the replica's 60 uA at slow_cold charged 2 pF at vrf and 5 pF at vlo (1 pF here,
+4 pF in pt_phs) through the bypasses. Fix: 1 pF at vrf and 0.5 pF at vlo (40 and 9 kHz): 17 and 31 mV
+at 0.2 us, 3 and 1 mV at 0.25 us (build/w8). A smaller centre-tap capacitor in pt_phs would help
+more; at slow_hot the common-mode loop still settles only as the fast phase ends (open).
