@@ -21,8 +21,8 @@ Ihp srvp 0 dc 0 ac 1
 Ihn srvn 0 dc 0 ac -1
 
 * 24 GHz drive: gate 0 off, 1 on; lop phase against rf 90, 80.5 (mark), 99.5 (space) degrees
-Vgate gate 0 PWL(0 0 19.99n 0 20n 1)
-Vph ph 0 PWL(0 1.570796 40n 1.570796 40.01n 1.404990 60n 1.404990 60.01n 1.736603)
+Vgate gate 0 PWL(0 0 39.99n 0 40n 1)
+Vph ph 0 PWL(0 1.570796 80n 1.570796 80.01n 1.404990 120n 1.404990 120.01n 1.736603)
 Brf rf 0 V = v(vrf) + {arf} * v(gate) * sin(6.283185307 * {frf} * time)
 Blop lop 0 V = v(vlo) + {alo} * v(gate) * sin(6.283185307 * {frf} * time + v(ph))
 Blon lon 0 V = v(vlo) - {alo} * v(gate) * sin(6.283185307 * {frf} * time + v(ph))
@@ -92,13 +92,13 @@ destroy
 
 * CW transient: off, 90, mark, space; 20 ns each
 save v(if1p) v(if1n) v(srvp) v(srvn)
-tran 50p 80n 0 1p
+tran 50p 160n 0 1p
 let vd = v(if1p) - v(if1n)
-meas tran d_off avg vd from=12n to=20n
-meas tran d_ctr avg vd from=32n to=40n
-meas tran d_mark avg vd from=52n to=60n
-meas tran d_space avg vd from=72n to=80n
-meas tran rip pp vd from=36n to=40n
+meas tran d_off avg vd from=25n to=40n
+meas tran d_ctr avg vd from=65n to=80n
+meas tran d_mark avg vd from=105n to=120n
+meas tran d_space avg vd from=145n to=160n
+meas tran rip pp vd from=75n to=80n
 let step_mv = 1e3 * (d_mark - d_space)
 let pedestal_steps = (d_ctr - d_off) / (d_mark - d_space)
 let ripple_mv = 1e3 * rip

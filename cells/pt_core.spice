@@ -45,11 +45,11 @@ XIA if1p srvp vss vss sg13_lv_nmos w=4u l=0.5u              ; 92 uA, Vgs 0.54 V:
 XIB if1n srvn vss vss sg13_lv_nmos w=4u l=0.5u
 XFA if1p srvp vss rppd w=0.5u l=19.2u b=0                     ; 10 kohm transimpedance
 XFB if1n srvn vss rppd w=0.5u l=19.2u b=0
-XKA if1p srvp cap_cmim w=14u l=14u                            ; 0.3 pF: IF pole 44 MHz
-XKB if1n srvn cap_cmim w=14u l=14u
+XKA if1p srvp cap_cmim w=10u l=10u                            ; 0.15 pF: IF pole 47 MHz with XOD
+XKB if1n srvn cap_cmim w=10u l=10u
 XSA srvp vss cap_cmim w=18u l=18u                             ; 0.5 pF: 24 GHz drain current to ground
 XSB srvn vss cap_cmim w=18u l=18u
-XOD if1p if1n cap_cmim w=12u l=12u                            ; 0.2 pF: ripple 0.7 mV
+XOD if1p if1n cap_cmim w=18.3u l=18.3u                        ; 0.5 pF: second pole, ripple 0.26 mV, noise bandwidth -5%
 
 * common-mode loop
 XMA1 if1p cmi vss rhigh w=0.5u l=18.4u b=0                    ; 50 kohm: the sense pole near 100 MHz
