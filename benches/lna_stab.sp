@@ -1,16 +1,7 @@
 PairedTank lna_stab: two-port stability of the LNA with its real load, both ranges
-* Figures (plan: "Benches", lna_stab; design review R10), printed by benches/post/lna_stab.py:
-*   mu_min_lp, mu_min_hg  least Edwards-Sinsky mu over 0.1..100 GHz (40 points a decade), range lp / hg
-*   mu_min                the worse of the two (the row's figure)
-*   mu_f_ghz              the frequency of that minimum
-* Port 1: 50 ohm at RFIN. Port 2: 50 ohm at node a through an ideal 1 uF DC block, so the LNA sees tank1,
-* tank2 and the mixer gates as in the receiver. Both ports return to the bench ground (as the RF source
-* of the decode benches does), so the 50 pH paddle in VSS is inside the two-port. S from two AC runs
-* with a 1 V EMF behind each port in turn: S11 = 2 v1 - 1, S21 = 2 v2 (port 1 driven), S22 = 2 v2 - 1,
-* S12 = 2 v1 (port 2 driven). The trim code is the decode benches' search result (range lp).
 .include benches/supply.inc
-.include benches/rf_chain.inc
-Xdut VDD VSS RFIN EN RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 rf_chain
+.include benches/rf_front.inc
+Xdut VDD VSS VSSA RFIN EN RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 rf_front
 V1 p1 0 dc 0 ac 1
 R1 p1 RFIN 50
 V2 p2 0 dc 0 ac 0

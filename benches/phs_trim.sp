@@ -1,21 +1,7 @@
-PairedTank phs_trim: the phase shifter's trim - phase of lo against rf per code, LSB, range, AM, levels
-* Figures, printed by benches/post/phs_trim.py (plan: pt_phs budget; design review R2, R3):
-*   phase_cNN_deg   phase of v(lo)/v(rf) at 24.0 GHz for code NN (range lp)
-*   trim_code, trim_spare, trim_dev_deg   the code nearest +90 deg, codes to the nearer end, its distance
-*   f90_c00_ghz, f90_c31_ghz   where each end code's phase passes +90 deg; range_ghz = their difference
-*   lsb_mhz         local LSB at the picked code (half the f90 step over its two neighbours)
-*   lsb_min_mhz, lsb_max_mhz, lsb_mean_mhz   over all 31 steps; monotonic = 1 when every step is > 0
-*   end_margin_lo_mhz, end_margin_hi_mhz   24.0 GHz against f90 of code 29 and of code 2 (both > 0: the
-*                   search keeps 2 spare codes each end at this corner)
-*   dph_m200_deg, dph_p200_deg   phase change from 23.8 to 24.0 and from 24.0 to 24.2 GHz (picked code)
-*   am_a_pct, am_lo_pct   200 (|x(24.2)| - |x(23.8)|) / (|x(24.2)| + |x(23.8)|) at the picked code, lp
-*   a_mv_lp, rf_mv_lp, lo_mv_lp   least peak amplitude over 23.8..24.2 GHz at -50 dBm available (lp)
-*   a_mv_hg, rf_mv_hg, lo_mv_hg   the same at -54 dBm in range hg; phase_hg_deg = phase at 24.0 in hg
-* AC runs of the chain (benches/rf_chain.inc) behind a 50 ohm source of 1 V EMF; amplitudes scale by the
-* EMF of the available power, sqrt(8 * 50 * P).
+PairedTank phs_trim: lop against rf for every trim code, lop and lon at the searched code, both ranges
 .include benches/supply.inc
-.include benches/rf_chain.inc
-Xdut VDD VSS RFIN EN RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 rf_chain
+.include benches/rf_front.inc
+Xdut VDD VSS VSSA RFIN EN RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 rf_front
 Vs src 0 dc 0 ac 1
 Rs src RFIN 50
 Ven EN 0 dc {vdd}
@@ -34,7 +20,7 @@ let vsup = v(vdd_src)
 set vsup_str = "$&vsup"
 let vbias_rc = v(xdut.xbias.ns) - v(xdut.xbias.nr)
 .include benches/bias_check.inc
-* every code: 20..28 GHz in 100 MHz steps, lo/rf as real and imaginary parts
+* every code, 20..28 GHz in 100 MHz steps; the nodes are taken from VSS, the mixer's ground
 let k = 0
 while k < 32
   let v4 = vsup * floor(k / 16)
@@ -49,31 +35,35 @@ while k < 32
   alter vt0 dc = $&v0
   set kk = "$&k"
   ac lin 81 20e9 28e9
-  let hr = real(v(xdut.lo) / v(xdut.rf))
-  let hi = imag(v(xdut.lo) / v(xdut.rf))
+  let hr = real((v(xdut.lop) - v(VSS)) / (v(xdut.rf) - v(VSS)))
+  let hi = imag((v(xdut.lop) - v(VSS)) / (v(xdut.rf) - v(VSS)))
   wrdata phs_code{$kk}.dat hr hi
   destroy
   let k = k + 1
 end
-* the decode benches' search (range lp) applies its code; then lp and hg at that code
+* the searched code, then lp and hg at that code
 .include benches/trim_search.inc
 ac lin 9 23.8e9 24.2e9
-let ar = real(v(xdut.a))
-let ai = imag(v(xdut.a))
-let rr = real(v(xdut.rf))
-let ri = imag(v(xdut.rf))
-let lr = real(v(xdut.lo))
-let li = imag(v(xdut.lo))
-wrdata phs_lp.dat ar ai rr ri lr li
+let ar = real(v(xdut.a) - v(VSS))
+let ai = imag(v(xdut.a) - v(VSS))
+let rr = real(v(xdut.rf) - v(VSS))
+let ri = imag(v(xdut.rf) - v(VSS))
+let lr = real(v(xdut.lop) - v(VSS))
+let li = imag(v(xdut.lop) - v(VSS))
+let nr = real(v(xdut.lon) - v(VSS))
+let ni = imag(v(xdut.lon) - v(VSS))
+wrdata phs_lp.dat ar ai rr ri lr li nr ni
 destroy
 alter vrange dc = $vsup_str
 ac lin 9 23.8e9 24.2e9
-let ar = real(v(xdut.a))
-let ai = imag(v(xdut.a))
-let rr = real(v(xdut.rf))
-let ri = imag(v(xdut.rf))
-let lr = real(v(xdut.lo))
-let li = imag(v(xdut.lo))
-wrdata phs_hg.dat ar ai rr ri lr li
+let ar = real(v(xdut.a) - v(VSS))
+let ai = imag(v(xdut.a) - v(VSS))
+let rr = real(v(xdut.rf) - v(VSS))
+let ri = imag(v(xdut.rf) - v(VSS))
+let lr = real(v(xdut.lop) - v(VSS))
+let li = imag(v(xdut.lop) - v(VSS))
+let nr = real(v(xdut.lon) - v(VSS))
+let ni = imag(v(xdut.lon) - v(VSS))
+wrdata phs_hg.dat ar ai rr ri lr li nr ni
 .endc
 .end

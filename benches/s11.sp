@@ -1,14 +1,7 @@
-PairedTank s11: input match of the chain at RFIN, EN high, both ranges, after the trim search
-* Figures (plan: "Benches", s11; pt_lna budget):
-*   s11_lp_db, s11_hg_db   worst (largest) S11 over 23.6..24.4 GHz (81 points), range lp / hg, in dB
-*   gain_lp_db, gain_hg_db worst gain from the RFIN pin to node a over 23.8..24.2 GHz, in dB
-*   ic_lp_ma, ic_hg_ma     the LNA npn's collector current at the operating point of each range, mA
-* S11 = 2 v(RFIN) - 1 for a 1 V AC EMF behind 50 ohm. The chain is benches/rf_chain.inc (pt_bias, pt_lna,
-* pt_phs, pt_core as in pt_rx); the trim code is the one the decode benches' search picks (range lp),
-* since tank1 is the LNA's load.
+PairedTank s11: input match at RFIN and gain from the RFIN pin to a, both ranges, at the searched trim code
 .include benches/supply.inc
-.include benches/rf_chain.inc
-Xdut VDD VSS RFIN EN RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 rf_chain
+.include benches/rf_front.inc
+Xdut VDD VSS VSSA RFIN EN RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 rf_front
 Vs src 0 dc 0 ac 1
 Rs src RFIN 50
 Ven EN 0 dc {vdd}
@@ -22,21 +15,22 @@ Vt0 TRIM0 0 dc 0
 set num_threads=1
 op
 let vsup = v(vdd_src)
+set vsup_str = "$&vsup"
 let iclp = 1e3 * @q.xdut.xlna.xq1.qnpn13g2[ic]
 echo "ic_lp_ma = $&iclp"
 let vbias_rc = v(xdut.xbias.ns) - v(xdut.xbias.nr)
 .include benches/bias_check.inc
 .include benches/trim_search.inc
-* range lp, then hg (RANGE high), at the searched code
+* S11 from the 1 V EMF behind 50 ohm; gain to a from VSS, least over 23.8..24.2 GHz
 ac lin 81 23.6e9 24.4e9
 let s11db = db(2 * v(RFIN) - 1)
 let s11w = vecmax(s11db)
-let gdb = db(v(xdut.a) / v(RFIN))
+let gdb = db((v(xdut.a) - v(VSS)) / v(RFIN))
 let gw = vecmin(gdb[20,60])
 echo "s11_lp_db = $&s11w"
 echo "gain_lp_db = $&gw"
 destroy
-alter vrange dc = $&vsup
+alter vrange dc = $vsup_str
 op
 let ichg = 1e3 * @q.xdut.xlna.xq1.qnpn13g2[ic]
 echo "ic_hg_ma = $&ichg"
@@ -44,7 +38,7 @@ destroy
 ac lin 81 23.6e9 24.4e9
 let s11db = db(2 * v(RFIN) - 1)
 let s11w = vecmax(s11db)
-let gdb = db(v(xdut.a) / v(RFIN))
+let gdb = db((v(xdut.a) - v(VSS)) / v(RFIN))
 let gw = vecmin(gdb[20,60])
 echo "s11_hg_db = $&s11w"
 echo "gain_hg_db = $&gw"

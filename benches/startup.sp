@@ -27,6 +27,25 @@ XDA4 oa4 oa4 vssa vssa sg13_lv_nmos w=2u l=1u
 XOA vdda vssa ena fasta pt_oneshot
 CFA fasta vssa 50f
 
+* ---- case C: the LNA from EN, tank1's coil as its load ----
+VSC sc 0 PWL(0 0 0.1u {vdd})
+LVC sc vc1 1n
+RVC vc1 vddc 0.2
+LGC vssc 0 50p
+LGCA vssac 0 50p
+VENC enc 0 PWL(0 0 2u 0 2.001u {vdd})
+XBC vddc vssc enc oc1 oc2 oc3 oc4 pt_bias
+XDC2 oc2 oc2 vssc vssc sg13_lv_nmos w=2u l=1u
+XDC3 oc3 oc3 vssc vssc sg13_lv_nmos w=2u l=1u
+XDC4 oc4 oc4 vssc vssc sg13_lv_nmos w=2u l=1u
+XLC vddc vssc vssac rfc ac enc 0 oc1 pt_lna
+RSC rfc 0 50
+RLFC vddc t1c 15
+CT1C t1c vssc 4p
+VIC t1c t1cm 0
+L1C t1cm a1c 236p
+R1C a1c ac 2.372
+
 * ---- case B ----
 VSB sb 0 PWL(0 0 10u {vdd})
 LVB sb vb1 1n
@@ -44,7 +63,7 @@ CFB fastb vssb 50f
 
 .csparam vdd_c = {vdd}
 .csparam rsh_c = {rsh_rppd}
-.save i(VIA) i(VIB) i(VSA) v(fasta) v(xba.ns) v(xba.nr)
+.save i(VIA) i(VIB) i(VSA) i(VIC) v(fasta) v(xba.ns) v(xba.nr)
 .control
 set num_threads=1
 let settle_a_us = 99
@@ -63,9 +82,14 @@ let ifin_a = 99
 let ifin_b = 99
 let ins_a = 99
 let idd_a = 99
+let lna_settle_ns = 99
+let lna_ma = 99
+let ifin_c = 99
+let tc_cross = 99
 tran 0.2n 12u 0 1n
 meas tran ifin_a avg i(VIA) from=3.8u to=4.0u
 meas tran ifin_b avg i(VIB) from=11.8u to=12u
+meas tran ifin_c avg i(VIC) from=3.8u to=4.0u
 let vrc = v(xba.ns) - v(xba.nr)
 meas tran ins_a avg vrc from=3.8u to=4.0u
 meas tran idd_a avg i(VSA) from=3.8u to=4.0u
@@ -76,6 +100,8 @@ let vhalf = vdd_c / 2
 meas tran ta_cross when erra = 0.05 cross=last
 meas tran ta01_cross when erra = 0.001 cross=last
 meas tran tb_cross when errb = 0.05 cross=last
+let errc = (time lt 2.001u) + (time ge 2.001u) * abs(i(VIC) / ifin_c - 1)
+meas tran tc_cross when errc = 0.05 cross=last
 meas tran fa_rise when v(fasta) = $&vhalf rise=1
 meas tran fa_fall when v(fasta) = $&vhalf fall=1
 * a final current under 1 uA (no start) leaves the settle figures at 99
@@ -85,6 +111,16 @@ if abs(ifin_a) lt 1u
 end
 if abs(ifin_b) lt 1u
   let tb_cross = 99
+end
+* an LNA that never reaches 0.5 mA has not started
+if abs(ifin_c) lt 0.5m
+  let tc_cross = 99
+end
+if tc_cross lt 98
+  let lna_settle_ns = (tc_cross - 2.001u) * 1e9
+end
+if ifin_c lt 98
+  let lna_ma = ifin_c * 1e3
 end
 if ta_cross lt 98
   let settle_a_us = (ta_cross - 2.001u) * 1e6
@@ -123,5 +159,7 @@ echo fast_us = $&fast_us
 echo ib_ua = $&ib_ua
 echo icore_ua = $&icore_ua
 echo idd_ua = $&idd_ua
+echo lna_settle_ns = $&lna_settle_ns
+echo lna_ma = $&lna_ma
 .endc
 .end

@@ -1,8 +1,5 @@
-* Control lines: the AC trim search of the plan. Needs the vector vsup (the VDD rail) and the DC
-* sources vt4..vt0 on the TRIM pins, with the circuit in range lp and EN high. For each of the 32 codes
-* one AC point at 24.0 GHz gives the phase of lo against rf; the code nearest 90 degrees is applied at
-* the end (a 33rd pass) and printed as trim_code, with trim_spare (codes to the nearer end) and
-* trim_dev_deg (its distance from 90 degrees).
+* trim search: the code whose lop (against rf, both from VSS) is nearest 90 degrees at 24.0 GHz, range lp;
+* needs vsup and the sources vt4..vt0, and applies the code found in a 33rd pass
 let best = 0
 let bestdev = 1e9
 let code = 0
@@ -23,7 +20,7 @@ while code < 33
   alter vt0 dc = $&v0
   if code < 32
     ac lin 1 24e9 24e9
-    let phd = 180 / pi * ph(v(xdut.lo) / v(xdut.rf))
+    let phd = 180 / pi * ph((v(xdut.lop) - v(VSS)) / (v(xdut.rf) - v(VSS)))
     echo "trim_search code $&c phase_deg $&phd"
     set phs_str = "$&phd"
     destroy

@@ -1,51 +1,76 @@
-* pt_phs: coupled-resonator 90-degree phase shifter - tank1 (the LNA load, node a) coupled by Ck to
-* tank2 (node lo); both tanks carry the same 5-bit binary cap_cmim bank switched by sg13_lv NMOS.
-* Ports: vdd (in, supply; cold end of tank1 through the LF loss resistor), vss (ground),
-*   a (inout, tank1 hot node = LNA collector), rf (out, DC-blocked copy of a for the mixer's lower gate),
-*   lo (out, tank2 hot node, the mixer's upper gate), vrf (in, DC bias for rf from pt_core, ~0.76 V),
-*   vlo (in, cold end of the tank2 coil from pt_core, ~1.03 V), trim4..trim0 (in, CMOS, binary trim
-*   code, trim4 = MSB; 1 switches a bank capacitor in: higher code = lower resonance).
-* Budget: no supply current; phase of lo against rf +90 +-3 deg at 24.0 GHz after trim, LSB 100..110 MHz,
-*   monotonic, range >= 3.2 GHz with 2 spare codes each end at every corner; phase moves 8..11 deg at
-*   +-200 MHz; abs(a), abs(lo) within 2% between 23.8 and 24.2 GHz after trim.
-* Coils are lumped (drawn outside the core): L with series R = 2*pi*24 GHz*L/15 (Q 15).
-.subckt pt_phs vdd vss a rf lo vrf vlo trim4 trim3 trim2 trim1 trim0
-* --- tank1: coil from vdd to a (DC path of the LNA collector)
-XRLF vdd t1 vss rppd w=20u l=1.019u b=0                 ; 15 ohm in series with the coil below ~3 GHz: port-2 loss so mu > 1 (R10); 75 mV at 5 mA
-XCT1 t1 vss cap_cmim w=51.64u l=51.64u                    ; 4 pF: cold end of the tank1 coil is RF ground (1.7 ohm at 24 GHz)
-L1 t1 a1 250p                                                ; tank1 coil: 250 pH resonates ~176 fF at 24 GHz
-R1 a1 a 2.513                                               ; its series R, Q 15 at 24 GHz
-XC1 a vss cap_cmim w=6.98u l=6.98u                      ; 73.0 fF fixed: tank1 at 24.0 GHz at mid code with npn and rf loads
-XCDC a rf cap_cmim w=14.14u l=14.14u                    ; 300 fF DC block to the mixer's lower gate: 20x its Cgs, rf within 5% of a
-LRF vrf rfl 10n                                                ; 10 nH choke feeds vrf to rf: rf follows vrf at baseband (a 20 kohm feed let
-RLRF rfl rf 100.5                                              ; supply and LNA moves on a reach the gate through XCDC, x165 at if1); Q 15 at 24 GHz
-XCK a lo cap_cmim w=3.27u l=3.27u                       ; Ck 16.0 fF: abs(lo/a) ~1 at 24 GHz (1/(w*Rp2))
-* --- tank2: coil from vlo (pt_core's bias, made RF ground here) to lo
-XCT2 vlo vss cap_cmim w=51.64u l=51.64u                   ; 4 pF: cold end of the tank2 coil is RF ground
-L2 vlo l2 250p                                               ; tank2 coil: equal to L1 so the banks track
-R2 l2 lo 2.513                                              ; its series R, Q 15 at 24 GHz
-XC2 lo vss cap_cmim w=7.59u l=7.59u                     ; 86.5 fF fixed: tank2 at 24.0 GHz at mid code with the mixer gate
-XRQ2 lo vlo vss rppd w=0.5u l=7.69u b=0                   ; 4.0 kohm across tank2: loaded Q ~10 so the phase moves ~9.5 deg at 200 MHz
-* --- trim banks: bit i = 2^i units of cap_cmim in series with an NMOS switch to vss (k = Cb/Coff ~ 1:
-*     effective step Cb/2 at switch Q 1/(2 w Ron Coff) ~ 7). Both banks identical so the tanks track.
-XB1C0 a x10 cap_cmim w=1.44u l=1.44u            ; bit 0: 1 x 3.10 fF
-XB1S0 x10 trim0 vss vss sg13_lv_nmos w=4.20u l=0.13u ng=2      ; bit 0 switch: 1 x 4.2 um, Coff ~ Cb
-XB1C1 a x11 cap_cmim w=1.44u l=2.88u            ; bit 1: 2 x 3.10 fF
-XB1S1 x11 trim1 vss vss sg13_lv_nmos w=8.40u l=0.13u ng=4      ; bit 1 switch: 2 x 4.2 um, Coff ~ Cb
-XB1C2 a x12 cap_cmim w=1.44u l=5.75u            ; bit 2: 4 x 3.10 fF
-XB1S2 x12 trim2 vss vss sg13_lv_nmos w=16.80u l=0.13u ng=8      ; bit 2 switch: 4 x 4.2 um, Coff ~ Cb
-XB1C3 a x13 cap_cmim w=1.44u l=11.50u            ; bit 3: 8 x 3.10 fF
-XB1S3 x13 trim3 vss vss sg13_lv_nmos w=33.60u l=0.13u ng=16      ; bit 3 switch: 8 x 4.2 um, Coff ~ Cb
-XB1C4 a x14 cap_cmim w=1.44u l=23.00u            ; bit 4: 16 x 3.10 fF
-XB1S4 x14 trim4 vss vss sg13_lv_nmos w=67.20u l=0.13u ng=32      ; bit 4 switch: 16 x 4.2 um, Coff ~ Cb
-XB2C0 lo x20 cap_cmim w=1.44u l=1.44u            ; bit 0: 1 x 3.10 fF
-XB2S0 x20 trim0 vss vss sg13_lv_nmos w=4.20u l=0.13u ng=2      ; bit 0 switch: 1 x 4.2 um, Coff ~ Cb
-XB2C1 lo x21 cap_cmim w=1.44u l=2.88u            ; bit 1: 2 x 3.10 fF
-XB2S1 x21 trim1 vss vss sg13_lv_nmos w=8.40u l=0.13u ng=4      ; bit 1 switch: 2 x 4.2 um, Coff ~ Cb
-XB2C2 lo x22 cap_cmim w=1.44u l=5.75u            ; bit 2: 4 x 3.10 fF
-XB2S2 x22 trim2 vss vss sg13_lv_nmos w=16.80u l=0.13u ng=8      ; bit 2 switch: 4 x 4.2 um, Coff ~ Cb
-XB2C3 lo x23 cap_cmim w=1.44u l=11.50u            ; bit 3: 8 x 3.10 fF
-XB2S3 x23 trim3 vss vss sg13_lv_nmos w=33.60u l=0.13u ng=16      ; bit 3 switch: 8 x 4.2 um, Coff ~ Cb
-XB2C4 lo x24 cap_cmim w=1.44u l=23.00u            ; bit 4: 16 x 3.10 fF
-XB2S4 x24 trim4 vss vss sg13_lv_nmos w=67.20u l=0.13u ng=32      ; bit 4 switch: 16 x 4.2 um, Coff ~ Cb
+.subckt pt_phs vdd vss a rf lop lon vrf vlo trim4 trim3 trim2 trim1 trim0
+
+* tank1, the LNA's load
+XRLF vdd t1 vss rppd w=20u l=0.88u b=0                    ; 15 ohm below 3 GHz: loss at port 2 for mu (75 mV at 5 mA)
+XCT1 t1 vss cap_cmim w=51.59u l=51.59u                    ; 4 pF: the coil's cold end is RF ground
+L1 t1 a1 236p                                             ; tank1 coil: 24 GHz with the LNA, rf, Ck and bank1 at mid code
+R1 a1 a 2.372                                             ; Q 15
+XC1 a vss cap_cmim w=1.14u l=1.14u                        ; 2.1 fF fixed, the smallest MIM: tank1 sits 1 % above lop so am_a and am_lo share the tilt
+
+* rf, a DC-blocked copy of a
+XCDC a rf cap_cmim w=14.09u l=14.09u                      ; 300 fF: 6x the two lower gates, rf = 0.87 a
+LRF vrf rfl 10n                                           ; choke: rf follows vrf at baseband
+RLRF rfl rf 100.5                                         ; Q 15
+
+* tank2, differential, centre-tapped
+XCK a lop cap_cmim w=3.78u l=3.78u                        ; Ck 22 fF: abs(lop/rf) 1.8 at 24 GHz
+L2A lop l2a 349p                                          ; half coil; with K 0.7, 24 GHz on 23 fF gates, Ck/2 and bank2
+R2A l2a ct 3.509                                          ; Q 15
+R2B ct l2b 3.509                                          ; Q 15
+L2B l2b lon 349p                                          ; the other half, wound on
+K2 L2A L2B 0.7                                            ; centre-tapped coil's coupling
+* ct is not vlo: its capacitor resonates out the common-mode inductance L (1 - K) at 24 GHz,
+* so the single-ended drive through Ck still leaves lon the mirror of lop
+XCCT ct vss cap_cmim w=23.04u l=23.04u                    ; 800 fF: 2 / (w^2 L (1 - K))
+XRFD vlo ct vss rppd w=0.5u l=9.58u b=0                   ; 5 kohm feed of vlo to the centre tap
+XC2D lop lon cap_cmim w=1.77u l=1.77u                      ; 5 fF fixed across tank2: its centring handle
+XRD lop lon vss rppd w=0.5u l=8.6u b=0                    ; 4.5 kohm across tank2: loaded Q 10, 9.5 deg at 200 MHz
+
+* bank1 on a, single-ended: bit i = 2^i units of 4.14 fF behind a switch to vss
+XB1C0 a x10 cap_cmim w=1.67u l=1.67u                      ; 4.43 fF
+XB1S0 x10 trim0 vss vss sg13_lv_nmos w=6.53u l=0.13u ng=3  ; on-Q 15, step 1.5 fF: tracks bank2
+XB1C1 a x11 cap_cmim w=2.38u l=2.38u                      ; 8.87 fF
+XB1S1 x11 trim1 vss vss sg13_lv_nmos w=13.07u l=0.13u ng=6
+XB1C2 a x12 cap_cmim w=3.39u l=3.39u                      ; 17.7 fF
+XB1S2 x12 trim2 vss vss sg13_lv_nmos w=26.13u l=0.13u ng=12
+XB1C3 a x13 cap_cmim w=4.81u l=4.81u                      ; 35.5 fF
+XB1S3 x13 trim3 vss vss sg13_lv_nmos w=52.26u l=0.13u ng=24
+XB1C4 a x14 cap_cmim w=6.82u l=6.82u                      ; 70.9 fF
+XB1S4 x14 trim4 vss vss sg13_lv_nmos w=104.53u l=0.13u ng=48
+
+* bank2 across lop and lon: one floating switch a bit, 0.345 fF differential an LSB (105 MHz)
+* the steps are switch-limited: a switch of about 1 um a fF leaves a third of the capacitor when off
+XB2P0 lop xp0 cap_cmim w=1.14u l=1.14u                    ; 2.13 fF, the smallest MIM
+XB2N0 lon xn0 cap_cmim w=1.14u l=1.14u
+XB2S0 xp0 trim0 xn0 vss sg13_lv_nmos w=5.20u l=0.13u ng=3    ; wide: its off capacitance cuts the step to 0.34 fF
+XB2P1 lop xp1 cap_cmim w=1.35u l=1.35u                    ; 2.97 fF
+XB2N1 lon xn1 cap_cmim w=1.35u l=1.35u
+XB2S1 xp1 trim1 xn1 vss sg13_lv_nmos w=2.84u l=0.13u ng=1 ; on-Q 20
+XB2P2 lop xp2 cap_cmim w=1.82u l=1.82u                    ; 5.25 fF
+XB2N2 lon xn2 cap_cmim w=1.82u l=1.82u
+XB2S2 xp2 trim2 xn2 vss sg13_lv_nmos w=5.25u l=0.13u ng=2
+XB2P3 lop xp3 cap_cmim w=2.48u l=2.48u                    ; 9.64 fF
+XB2N3 lon xn3 cap_cmim w=2.48u l=2.48u
+XB2S3 xp3 trim3 xn3 vss sg13_lv_nmos w=9.64u l=0.13u ng=4
+XB2P4 lop xp4 cap_cmim w=3.43u l=3.43u                    ; 18.2 fF
+XB2N4 lon xn4 cap_cmim w=3.43u l=3.43u
+XB2S4 xp4 trim4 xn4 vss sg13_lv_nmos w=18.18u l=0.13u ng=8
+
+* bank2 switch bias: 50 kohm each side to vss (longer rhigh adds capacitance and narrows the range)
+XRB0P xp0 vss vss rhigh w=0.5u l=15.3u b=0
+XRB0N xn0 vss vss rhigh w=0.5u l=15.3u b=0
+XRB1P xp1 vss vss rhigh w=0.5u l=15.3u b=0
+XRB1N xn1 vss vss rhigh w=0.5u l=15.3u b=0
+XRB2P xp2 vss vss rhigh w=0.5u l=15.3u b=0
+XRB2N xn2 vss vss rhigh w=0.5u l=15.3u b=0
+XRB3P xp3 vss vss rhigh w=0.5u l=15.3u b=0
+XRB3N xn3 vss vss rhigh w=0.5u l=15.3u b=0
+XRB4P xp4 vss vss rhigh w=0.5u l=15.3u b=0
+XRB4N xn4 vss vss rhigh w=0.5u l=15.3u b=0
+
+* wire loads
+CWRF rf vss 4f                                            ; wire load
+CWP lop vss 3f                                            ; wire load
+CWN lon vss 3f                                            ; wire load
+CWCT ct vss 2f                                            ; wire load
 .ends pt_phs

@@ -84,3 +84,23 @@ def am_pct(v_lo, v_hi):
     """Amplitude difference between two tones in % of their mean: 200 (|v_hi| - |v_lo|) / (|v_hi| + |v_lo|)."""
     a, b = abs(complex(v_lo)), abs(complex(v_hi))
     return 200.0 * (b - a) / (a + b)
+
+
+def mirror_error(v_p, v_n):
+    """How far v_n is from the mirror image of v_p: the phase of v_n against -v_p in degrees, wrapped into
+    (-180, 180], and abs(v_n) / abs(v_p) - 1 in %. Both are zero for v_n = -v_p."""
+    v_p = np.asarray(v_p, complex)
+    v_n = np.asarray(v_n, complex)
+    r = v_n / -v_p
+    return np.degrees(np.angle(r)), 100.0 * (np.abs(r) - 1.0)
+
+
+def worst_signed(x):
+    """The entry of x with the largest magnitude, with its sign."""
+    x = np.asarray(x, float)
+    return float(x[int(np.argmax(np.abs(x)))])
+
+
+def least_ratio(num, den):
+    """The least abs(num) / abs(den) over the points given."""
+    return float(np.min(np.abs(np.asarray(num, complex)) / np.abs(np.asarray(den, complex))))

@@ -68,3 +68,25 @@ def test_am_pct_of_known_amplitudes():
     """1.0 against 1.02: 200 * 0.02 / 2.02 = 1.980 %; the sign follows the upper tone."""
     assert rf.am_pct(1.0, 1.02j) == pytest.approx(200 * 0.02 / 2.02)
     assert rf.am_pct(1.02, -1.0) == pytest.approx(-200 * 0.02 / 2.02)
+
+
+def test_mirror_error_of_an_exact_mirror_and_of_a_known_skew():
+    """lon = -lop gives 0 degrees and 0 %; lon = -1.02 lop e^(j 2 deg) gives 2 degrees and 2 %, with signs;
+    lon = +lop (no mirror at all) gives 180 degrees."""
+    lop = np.array([1 + 1j, 0.3 - 2j])
+    deg, pct = rf.mirror_error(lop, -lop)
+    assert np.allclose(deg, 0) and np.allclose(pct, 0)
+    deg, pct = rf.mirror_error(lop, -1.02 * lop * np.exp(1j * np.radians(2.0)))
+    assert np.allclose(deg, 2.0) and np.allclose(pct, 2.0)
+    deg, pct = rf.mirror_error(lop, 0.98 * lop * np.exp(-1j * np.radians(178.0)))
+    assert np.allclose(deg, 2.0) and np.allclose(pct, -2.0)
+    deg, _ = rf.mirror_error(lop, lop)
+    assert np.allclose(abs(deg), 180.0)
+    assert rf.worst_signed([0.5, -1.5, 1.0]) == -1.5
+
+
+def test_least_ratio_of_a_known_step_up():
+    """lop = 2.5 j rf at one point and 3 rf at another: the least ratio is 2.5, whatever the phases."""
+    rfv = np.array([0.01 + 0.002j, -0.004j])
+    lopv = np.array([2.5j, 3.0]) * rfv
+    assert rf.least_ratio(lopv, rfv) == pytest.approx(2.5)

@@ -1,5 +1,16 @@
-"""Post script of phs_trim: reads lo/rf per trim code (20..28 GHz) and the node voltages at the searched
-code in both ranges, and prints the phase shifter's trim figures (see the deck's header for each)."""
+"""Post script of phs_trim: reads lop/rf per trim code (20..28 GHz) and the node voltages (from VSS) at the
+searched code in both ranges, and prints the phase shifter's figures:
+
+phase_cNN_deg, trim_code, trim_spare, trim_dev_deg   phase of lop against rf at 24.0 GHz, the code nearest 90
+f90_c00_ghz, f90_c31_ghz, range_ghz   where the end codes pass 90 degrees, and their difference
+lsb_mhz (at the picked code), lsb_min_mhz, lsb_max_mhz, lsb_mean_mhz, monotonic
+end_margin_lo_mhz, end_margin_hi_mhz   24.0 GHz against f90 of codes 29 and 2 (both > 0: 2 spare codes)
+dph_m200_deg, dph_p200_deg   phase moves from 23.8 to 24.0 and 24.0 to 24.2 GHz (picked code, lp)
+am_a_pct, am_lo_pct   abs(a), abs(lop) at 24.2 against 23.8 GHz (picked code, lp)
+mirror_deg, mirror_pct   lon against -lop, the worst over 23.8..24.2 GHz in either range
+lop_over_rf   least abs(lop)/abs(rf) over 23.8..24.2 GHz, range lp
+a_mv_lp, rf_mv_lp, lop_mv_lp, lon_mv_lp   least peak amplitudes at -50 dBm (lp); _hg at -54 dBm (hg)
+"""
 import os
 import sys
 
@@ -21,7 +32,7 @@ def emf(p_dbm):
 
 
 def phase_deg(h):
-    """Phase of lo/rf in degrees, unwrapped along frequency and placed so the 24.0 GHz point lies in
+    """Phase of lop/rf in degrees, unwrapped along frequency and placed so the 24.0 GHz point lies in
     (-180, 180]."""
     return np.degrees(np.unwrap(np.angle(h)))
 
@@ -58,10 +69,15 @@ def body():
     io.emit("monotonic", int(np.all(steps > 0)))
     io.emit("end_margin_lo_mhz", (F0 - f90[CODES - 3]) / 1e6)
     io.emit("end_margin_hi_mhz", (f90[2] - F0) / 1e6)
+    mir_deg, mir_pct = [], []
     for rng, p_dbm in (("lp", P_LP_DBM), ("hg", P_HG_DBM)):
-        d = io.read_wrdata(f"phs_{rng}.dat", ["frequency", "ar", "ai", "rr", "ri", "lr", "li"])
+        d = io.read_wrdata(f"phs_{rng}.dat", ["frequency", "ar", "ai", "rr", "ri", "lr", "li", "nr", "ni"])
         f = d["frequency"]
         a, r, lo = d["ar"] + 1j * d["ai"], d["rr"] + 1j * d["ri"], d["lr"] + 1j * d["li"]
+        lon = d["nr"] + 1j * d["ni"]
+        deg, pct = rf.mirror_error(lo, lon)
+        mir_deg.append(rf.worst_signed(deg))
+        mir_pct.append(rf.worst_signed(pct))
         i_m, i_0, i_p = int(np.argmin(abs(f - 23.8e9))), int(np.argmin(abs(f - F0))), int(np.argmin(abs(f - 24.2e9)))
         ph = np.degrees(np.unwrap(np.angle(lo / r)))
         if rng == "lp":
@@ -69,12 +85,16 @@ def body():
             io.emit("dph_p200_deg", ph[i_0] - ph[i_p])
             io.emit("am_a_pct", rf.am_pct(a[i_m], a[i_p]))
             io.emit("am_lo_pct", rf.am_pct(lo[i_m], lo[i_p]))
+            io.emit("lop_over_rf", rf.least_ratio(lo, r))
         else:
             io.emit("phase_hg_deg", (ph[i_0] + 180) % 360 - 180)
         e = emf(p_dbm) * 1e3
         io.emit(f"a_mv_{rng}", e * np.min(abs(a)))
         io.emit(f"rf_mv_{rng}", e * np.min(abs(r)))
-        io.emit(f"lo_mv_{rng}", e * np.min(abs(lo)))
+        io.emit(f"lop_mv_{rng}", e * np.min(abs(lo)))
+        io.emit(f"lon_mv_{rng}", e * np.min(abs(lon)))
+    io.emit("mirror_deg", rf.worst_signed(mir_deg))
+    io.emit("mirror_pct", rf.worst_signed(mir_pct))
 
 
 if __name__ == "__main__":

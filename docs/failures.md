@@ -173,3 +173,67 @@ it (300 ns runs with RF at -20 dBm); the same holds for the LNA's other clamps, 
 is left in power-down: every block's bias comes from pt_bias's gated mirrors, so each local clamp is a
 second layer. The fault stays in the configuration as a listed miss; the design is not made weaker for
 it.
+
+## pt_lna and pt_phs: failures met in the second form
+
+Runs named build/x are the designer's exploration decks (the kit's typical models loaded by hand, no
+signoff); runs named build/f_* are signoff sim runs of the committed cells and benches.
+
+### lna_stability, fourth attempt: the VSSA return alone, and what it costs in gain
+Tried: (1) the first-cut LNA on its own VSSA return with no collector-base feedback, re-matched (Nx 2 to 4,
+Lb 0.4 to 1.5 nH, emitter bypass 1 to 4 pF): mu 0.22 lp and 0.30 hg at 12 GHz, gain 21.9 / 20.9 dB
+(build/x, loaded by tank1, tank2 and the gate stand-ins). (2) An NMOS cascode with its gate on vdd: mu 0.92
+at 33 GHz with the real load, gain 21.9 / 24.0 dB (build/x). (3) Broadband stabilisation, tuned by a
+search for the most gain at mu >= 1.07: a 500 ohm shunt at the pin and 3.5 kohm collector to base, Nx 4,
+Lb 555 pH: mu 1.067 (typ), 1.027 (slow_cold) to 1.11 at the other corners (build/f_stab, build/f_stabc);
+gain to a 21.0 / 22.1 dB at typ (build/f_s11), against the budget of 24 / 27 dB. Cause: the Cmu feedback
+turns the tanks' inductive sides (12 to 20 GHz and 28 GHz, around the coupled pair's two modes) into a
+negative input conductance, and the input's own conductance is small; whatever makes mu >= 1 also loads
+the band. The shared paddle's regenerative gain of the first cut is not to be had back. Kept: (3). Open:
+the gain budget (about 3 dB lp, 5 dB hg short) and mu >= 1.05 at slow_cold (1.027).
+
+### pt_phs: the passive step-up of lop costs the LNA's gain (open, a budget in question)
+Seen: tuned for abs(lop) = 2.6 abs(rf), the chain gave 13.1 / 14.5 dB to a at mu >= 1.07; tuned for 1.4, it
+gave 18.5 / 19.7 dB (build/x, same LNA search for each). rf times lop, which the step follows, was about
+half with the larger step-up. Cause: tank2 carries two 23 fF gates, Ck and bank2, about 100 fF single-ended,
+and must be damped to a loaded Q near 10 for the 9.5 degree slope, so its impedance is not higher than
+tank1's; the power it takes grows with the square of the step-up and the LNA's stable gain is limited.
+Kept: Ck 22 fF, abs(lop)/abs(rf) 1.69 at typ (build/f_phs). Ck is the one knob: more Ck raises the
+step-up and lowers rf and the gain.
+
+### pt_phs: bank2's step is smaller than the smallest MIM
+Seen: with binary MIM caps across lop and lon (2.13 fF, the smallest, for the LSB) the LSB was 340 MHz.
+Cause: a differential capacitor counts four times single-ended; the LSB needs 0.34 fF differential. Fix:
+switch-limited steps (a switch of about 1 um a fF leaves a third of the capacitor in place when off), bit 0
+a 2.13 fF pair behind a 6 um switch whose off capacitance cuts its step; LSB 105.6 MHz at typ (build/f_phs).
+
+### pt_phs: the bank's bias resistors narrowed the range
+Seen: 200 kohm of rhigh (61 um) on each switch node moved every code 0.5 GHz down and cut the range from
+3.2 to 2.6 GHz (build/x). Cause: the resistors' own capacitance on the switch nodes. Fix: 50 kohm (15 um);
+range 3.28 GHz at typ (build/f_phs).
+
+### pt_phs: lon's mirror error came from the bench ground, not the tank
+Seen: lon against -lop 4 to 6 degrees and -10 % in the chain, under 1 degree and 1.5 % with pt_phs alone
+(build/x). Cause: tank1's ground current through the 50 pH VSS moves VSS itself; the mixer's gates see
+their voltage from VSS, not from the bench ground. Fix: the benches take rf, lop and lon from VSS: 0.9
+degree and -0.54 % at typ (build/f_phs). The centre-tap capacitor (800 fF) is tuned to cancel the common-mode
+inductance L (1 - K) at 24 GHz, which the single-ended drive through Ck would otherwise leave on lon.
+
+### pt_lna: the bias amplifier's offset followed the class-AB stage's level
+Seen: es - vref 20 to 40 mV at slow_hot and fast_cold with a PMOS pair and a push-pull inverter (build/x).
+Cause: the inverter's input level moved 0.1 to 0.25 V from the mirror diode's, and the low-voltage
+amplifier has a gain of only 10 to 20. Fix: a common-gate amplifier and a larger output stage whose input
+sits near the diode's level: 1.5 mV lp at typ, 12 mV at most (slow_hot hg), build/x.
+
+### pt_lna: 68 uA in power-down through the error amplifier
+Seen: 68 uA at typ, 108 uA at fast_hot with EN low (build/x). Cause: the clamp that holds ao at vdd (so
+XNO keeps the base line low) fed a path through the PMOS pair, whose gates sit at vss, into the mirror.
+Fix: the common-gate amplifier above, which has no such path: 0.2 uA for pt_lna and pt_phs at fast_hot
+(build/x). tests/faults/no_lna_pdn.patch now drops that clamp (XCA): 7.7 mA with EN low (build/x).
+
+### pt_lna: the loop rang after pt_bias's 3x overshoot
+Seen: collector current to 6.3 mA at 20 ns and back through 2.2 mA, 49 ns to 5 % (build/x). Cause: pt_bias's
+output reaches 3 times its final value 10 ns after EN and settles within 5 % only at about 35 ns; a fast loop
+follows it. Fix: the Miller zero (15 kohm) and 0.1 pF with the common-gate amplifier: lna_settle_ns 31.2 at
+typ, 29.4 to 33.0 ns over 30 mismatch samples (build/f_su30). Open: 45 to 61 ns at slow_hot and slow_cold
+(build/x), where pt_bias is slower.
