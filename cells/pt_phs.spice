@@ -13,7 +13,7 @@ LRF vrf rfl 10n                                           ; choke: rf follows vr
 RLRF rfl rf 100.5                                         ; Q 15
 
 * tank2, differential, centre-tapped
-XCK a lop cap_cmim w=3.78u l=3.78u                        ; Ck 22 fF: abs(lop/rf) 1.8 at 24 GHz
+XCK a lop cap_cmim w=3.78u l=3.78u                        ; Ck 22 fF: abs(lop/rf) 1.7; more Ck steps lop up but costs rf and gain
 L2A lop l2a 349p                                          ; half coil; with K 0.7, 24 GHz on 23 fF gates, Ck/2 and bank2
 R2A l2a ct 3.509                                          ; Q 15
 R2B ct l2b 3.509                                          ; Q 15
