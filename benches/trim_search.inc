@@ -1,5 +1,5 @@
-* trim search: the code whose lop leads rf nearest 90 degrees at 24.0 GHz (range lp, en high)
-* needs vsup and the trim sources vt4..vt0; a 33rd pass applies the code found
+* trim search: the code whose lop (against rf, both from VSS) is nearest 90 degrees at 24.0 GHz, range lp;
+* needs vsup and the sources vt4..vt0, and applies the code found in a 33rd pass
 let best = 0
 let bestdev = 1e9
 let code = 0
@@ -20,7 +20,7 @@ while code < 33
   alter vt0 dc = $&v0
   if code < 32
     ac lin 1 24e9 24e9
-    let phd = 180 / pi * ph(v(xdut.lop) / v(xdut.rf))
+    let phd = 180 / pi * ph((v(xdut.lop) - v(VSS)) / (v(xdut.rf) - v(VSS)))
     echo "trim_search code $&c phase_deg $&phd"
 * one-point AC vectors cannot be indexed in the operating point's plot: carry the phase as a string
     set phs_str = "$&phd"
