@@ -23,9 +23,9 @@ let idd = i(vml) * 1e6
 let iddd = -i(vvddd) * 1e6
 echo "idd_ua = $&idd"
 echo "ivddd_ua = $&iddd"
-* gain to the inverter's input and to stage 3, input common mode 0.45, 0.575 and 0.70 V
+* gain to the inverter's input and to stage 3, input common mode 0.50, 0.60 and 0.70 V
 * gain taken at 1 MHz, bandwidth where it is 3 dB down
-foreach vc 0.45 0.575 0.70
+foreach vc 0.50 0.60 0.70
   alter vcm dc = $vc
   ac dec 20 100k 10g
   let g3 = db(mag(v(xlim.l3p) - v(xlim.l3n)))

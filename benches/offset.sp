@@ -1,14 +1,22 @@
-PairedTank offset: decision offset referred to if1 after the servo, no RF
+PairedTank offset: decision offset referred to if1 after the servo, on the core, no RF
 .include benches/supply.inc
-.include benches/standin/core.inc
 Xbias VDD VSS EN ib_lna ib_core ib_lim ib_srv pt_bias
 XDL1 ib_lna ib_lna VSS VSS sg13_lv_nmos w=2u l=1u
-XDL2 ib_core ib_core VSS VSS sg13_lv_nmos w=2u l=1u
-Xcore VSS scp scn if1p if1n EN standin_core rt=15k
+Xcore VDD VSS rf lop lon vrf vlo scp scn if1p if1n fast EN ib_core pt_core
+* rf at vrf and lop, lon at vlo through ideal chokes; 4 pF for pt_phs's centre tap
+Vrf rf vrf dc 0
+Vlop lop vlo dc 0
+Vlon lon vlo dc 0
+Cvlo vlo VSS 4p
 Xlim VDD VSS VDDD VSSD if1p if1n lim1p lim1n lim2p lim2n RXD EN ib_lim pt_lim
-Xsrv VDD VSS lim1p lim1n lim2p lim2n sop son fast ENS ib_srv pt_servo
-Vmp scp sop dc 0
-Vmn scn son dc 0
+Xsrv VDD VSS lim1p lim1n lim2p lim2n sop son fast EN ib_srv pt_servo
+* the servo's outputs through bench switches, opened for the sweep; the servo stays on, so the limiter's load stays
+Vmp scp xsp dc 0
+Vmn scn xsn dc 0
+Smp xsp sop sc 0 swb
+Smn xsn son sc 0 swb
+Vsc sc 0 dc 1
+.model swb sw vt=0.5 vh=0.1 ron=1 roff=1e13
 * the servo's current held (srvp and srvn), then a differential current swept: vsw volts give vsw uA,
 * half into srvp and half out of srvn
 Ihp scp 0 dc 0
@@ -17,7 +25,6 @@ Vsw sw 0 dc 0
 Gp 0 scp sw 0 0.5u
 Gn scn 0 sw 0 0.5u
 Ven EN 0 dc {vdd}
-Vens ENS 0 dc {vdd}
 Vfast fast 0 dc 0
 Crxd RXD VSSD 50f
 .control
@@ -39,8 +46,8 @@ let ispu = isp * 1e6
 let isnu = isn * 1e6
 echo "servo_op_srvp_ua = $&ispu"
 echo "servo_op_srvn_ua = $&isnu"
-* 2: servo off (its own power-down), its currents held by ideal sources, a differential current swept
-alter vens dc = 0
+* 2: servo disconnected, its currents held by ideal sources, a differential current swept
+alter vsc dc = 0
 alter ihp dc = $&isp
 alter ihn dc = $&isn
 dc vsw -2 2 0.001

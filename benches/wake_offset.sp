@@ -1,27 +1,32 @@
 PairedTank wake_offset: the IF path's wake from power-down with +3 and -3 sigma of open-loop balance, no RF
 .include benches/supply.inc
-.include benches/standin/core.inc
 Xbias VDD VSS EN ib_lna ib_core ib_lim ib_srv pt_bias
 XDL1 ib_lna ib_lna VSS VSS sg13_lv_nmos w=2u l=1u
-XDL2 ib_core ib_core VSS VSS sg13_lv_nmos w=2u l=1u
 Xosh VDD VSS EN fast pt_oneshot
-Xcore VSS srvp srvn if1p if1n EN standin_core rt=15k
+Xcore VDD VSS rf lop lon vrf vlo srvp srvn if1p if1n fast EN ib_core pt_core
+* rf at vrf and lop, lon at vlo through ideal chokes; 4 pF for pt_phs's centre tap
+Vrf rf vrf dc 0
+Vlop lop vlo dc 0
+Vlon lon vlo dc 0
+Cvlo vlo VSS 4p
 Xlim VDD VSS VDDD VSSD if1p if1n lim1p lim1n lim2p lim2n RXD EN ib_lim pt_lim
 Xsrv VDD VSS lim1p lim1n lim2p lim2n srvp srvn fast EN ib_srv pt_servo
-* open-loop balance: half into srvp, half out of srvn (the servo must sink more from srvp)
-Iimp 0 srvp dc 12u
-Iimn srvn 0 dc 12u
+* open-loop balance: half into srvp, half out of srvn (the servo must sink more from srvp), in uA at imb;
+* it follows en, as the core's own imbalance is gone in power-down
+Vimb imb 0 dc 0
+Bimp 0 srvp I = 1e-6 * v(imb) * v(EN) / {vdd}
+Bimn srvn 0 I = 1e-6 * v(imb) * v(EN) / {vdd}
 Ven EN 0 pwl(0 0 0.1n {vdd})
 Crxd RXD VSSD 50f
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* typical step at if1 in mV (6 until the core gives its figure); sigma of the open-loop balance 8 uA
-let step_mv = 6
-let sig_ua = 8
+* typical step at if1 in mV (core_dc, build/c15 of the core helper); sigma of the open-loop balance (30 samples)
+let step_mv = 7.75
+let sig_ua = 6.63
 let hs = step_mv / 2
-let ihalf = 3 * sig_ua / 2 * 1e-6
+let ihalf = 3 * sig_ua / 2
 save v(if1p) v(if1n) v(fast) v(xsrv.vc) v(xsrv.vr) v(vdd_src) i(vvdd) i(vvddd) i(ven)
 * power-down: en held low for 50 ns
 alter @ven[pwl] = [ 0 0 1e-6 0 ]
@@ -34,8 +39,7 @@ let vfull = v(vdd_src)[0]
 set vdds = "$&vfull"
 alter @ven[pwl] = [ 0 0 0.1e-9 $vdds ]
 * +3 sigma
-alter iimp dc = $&ihalf
-alter iimn dc = $&ihalf
+alter vimb dc = $&ihalf
 tran 50p 0.45u 0 50p
 let ed = (v(if1p) - v(if1n)) * 1e3
 meas tran e020 avg ed from=0.1975u to=0.2025u
@@ -59,8 +63,7 @@ set ihkeep = "$&ihalf"
 wrdata wake_p.dat ed v(fast) v(xsrv.vc) v(xsrv.vr)
 * -3 sigma
 let imh = -1 * $ihkeep
-alter iimp dc = $&imh
-alter iimn dc = $&imh
+alter vimb dc = $&imh
 tran 50p 0.45u 0 50p
 let ed = (v(if1p) - v(if1n)) * 1e3
 meas tran e020 avg ed from=0.1975u to=0.2025u

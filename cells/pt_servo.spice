@@ -1,56 +1,77 @@
 .subckt pt_servo vdd vss lim1p lim1n lim2p lim2n srvp srvn fast en ib
 
-* bias
-XD0 ib ib vss vss sg13_lv_nmos w=8u l=1u                     ; 10 uA diode, W/L 8
-XRV1 en vr vss rppd w=0.5u l=55u b=0                         ; 28.8 kohm: vr at 0.52 en, 20 uA from en, none with en low
-XRV2 vr vss vss rppd w=0.5u l=60u b=0                        ; 31.2 kohm
-XCR vr vss cap_cmim w=26u l=26u                              ; 1 pF: with the divider's 15 kohm, 15 ns
+* enable and bias
+* every divider returns to ve, which floats with en low: lim sits at vdd then, and nothing flows from it
+XEN ve en vss vss sg13_lv_nmos w=4u l=0.13u                     ; 150 ohm, 20 uA: 3 mV
+XD0 ib ib vss vss sg13_lv_nmos w=8u l=1u                        ; 10 uA diode, W/L 8
+
+* references
+XRV1 vdd vr vss rppd w=1u l=211u b=0                            ; 55 kohm
+XRV2 vr ve vss rppd w=1u l=250u b=0                             ; 65 kohm: vr at 0.54 vdd, 30 kohm seen from vr
+XCR vr vss cap_cmim w=26u l=26u                                 ; 1 pF
+* vq sets the fast pair's gates apart from vr, which the integrator's current moves
+XRQ1 vdd vq vss rppd w=0.5u l=673u b=0                          ; 350 kohm
+XRQ2 vq ve vss rppd w=0.5u l=288u b=0                           ; 150 kohm: vq at 0.3 vdd
 
 * output pair: 50 uA steered between srvp and srvn
-* the dividers below return to the tail node to, so with en low (lim at vdd, tail off) no current flows
-XT0 to ib vss vss sg13_lv_nmos w=46u l=1u ng=4               ; 57 uA, 5.7 x XD0: 50 uA for the pair, 5 uA for the dividers
-XON srvn vc son vss sg13_lv_nmos w=8u l=0.5u ng=2             ; vc up: more from srvn
+XT0 to ib vss vss sg13_lv_nmos w=40u l=1u ng=4                 ; 50 uA
+XON srvn vc son vss sg13_lv_nmos w=8u l=0.5u ng=2               ; vc up: more from srvn
 XOP srvp vr sop vss sg13_lv_nmos w=8u l=0.5u ng=2
-XRON son to vss rppd w=1u l=11.5u b=0                         ; 3 kohm: 0.2 mS, 1.2 pA/rtHz a side differential
+XRON son to vss rppd w=1u l=11.5u b=0                           ; 3 kohm: 1.1 pA/rtHz differential at 10 MHz
 XROP sop to vss rppd w=1u l=11.5u b=0
 
-* integrator: c from vc to vr, a pmos mirror for each pair
-XCI vc vr cap_cmim w=36u l=36u                                ; 2 pF
-* both mirrors are fed from en, so with en low nothing flows through the pairs into vc
-XMDS gs gs en vdd sg13_lv_pmos w=0.166u l=5u                 ; small: gs settles in the fast phase; 11 % over xmos for vc 0.2 V below gs (dibl)
-XMOS vc gs en vdd sg13_lv_pmos w=0.15u l=5u
-XMDF gf gf en vdd sg13_lv_pmos w=1.5u l=1u                   ; Vsg 0.58 V at 3 uA puts gf by vr (dibl)
-XMOF vc gf en vdd sg13_lv_pmos w=1.5u l=1u
-* after the taper xpu lifts gf to en, so xmof stops in ns (a diode alone lets it leak nA for us)
-XPU gf gt en vdd sg13_lv_pmos w=0.15u l=10u                  ; weak: 0.3 uA with gt low, nA with gt at 0.6 vdd
-* with en low lim2 sits at vdd, so s2n turns xrs on and the state goes to zero; in use s2n is below vr
-XRS vc s2n vr vss sg13_lv_nmos w=0.15u l=1u                  ; shorts c in power-down only
+* integrator: c from vc to vr, so vr's noise is common to both gates
+XCI vc vr cap_cmim w=36u l=36u                                  ; 2 pF
+XRS vc en vr vdd sg13_lv_pmos w=0.5u l=0.13u                    ; en low: vc and vr at vdd, state zero
 
-* slow pair on lim2, shifted down to 0.45 of it so that vc stays above its sources and the linear range is wider
-XA2P lim2p s2p vss rppd w=0.5u l=211u b=0                      ; 110 kohm; rppd, as rhigh matches to 5 % only
-XB2P s2p to vss rppd w=0.5u l=173u b=0                        ; 90 kohm
-XA2N lim2n s2n vss rppd w=0.5u l=211u b=0
-XB2N s2n to vss rppd w=0.5u l=173u b=0
-XTS ts ib vss vss sg13_lv_nmos w=0.15u l=100u                 ; about 2 nA: 200 kHz
-XS1 gs s2p ts vss sg13_lv_nmos w=4u l=4u                      ; weak inversion; 16 um2: 1.4 mV sigma, 3 mV at lim2
-XS2 vc s2n ts vss sg13_lv_nmos w=4u l=4u
+* slow pair on lim2, at 0.6 of it
+XA2P lim2p s2p vss rppd w=0.5u l=154u b=0                       ; 80 kohm
+XB2P s2p ve vss rppd w=0.5u l=231u b=0                          ; 120 kohm
+XA2N lim2n s2n vss rppd w=0.5u l=154u b=0
+XB2N s2n ve vss rppd w=0.5u l=231u b=0
+XTS ts ib vss vss sg13_lv_nmos w=0.15u l=48u                    ; about 5 nA: 220 kHz
+XS1 gs s2p ts vss sg13_lv_nmos w=1u l=4u                        ; weak inversion; L 4 um against dibl
+XS2 vc s2n ts vss sg13_lv_nmos w=1.2u l=4u                      ; 20 % over xs1: its drain sits 0.35 V lower (dibl)
+XMDS gs gs vdd vdd sg13_lv_pmos w=1u l=2u                       ; takes the boost's 0.5 uA at 0.15 V overdrive
+XMOS vc gs vdd vdd sg13_lv_pmos w=1u l=2u
+XKT ve ts cap_cmim w=7.1u l=7.1u                                ; 75 fF: ve's fall at wake takes ts down from vdd
 
-* fast pair on lim1, shifted down to 0.7 of it: off in the slow phase, degenerated, linear over lim1's swing
-XA1P lim1p s1p vss rhigh w=0.5u l=22u b=0                      ; 60 kohm
-XB1P s1p to vss rhigh w=0.5u l=51.5u b=0                      ; 140 kohm
-XA1N lim1n s1n vss rhigh w=0.5u l=22u b=0
-XB1N s1n to vss rhigh w=0.5u l=51.5u b=0
-XF1 gf s1p f1 vss sg13_lv_nmos w=8u l=2u                      ; 3 uA a side; L 2 um for the fast phase's dc gain
-XF2 vc s1n f2 vss sg13_lv_nmos w=8u l=2u
-XRF1 f1 fs vss rhigh w=0.5u l=24u b=0                         ; 65 kohm: 9 uS at lim1 with 2 pF, 7 MHz with 15 kohm at the core
-XRF2 f2 fs vss rhigh w=0.5u l=24u b=0
-XTF fs gt vss vss sg13_lv_nmos w=1u l=1u                     ; tail switch; as gt falls it starves the pair: the taper
-XRU en fs vss rhigh w=0.5u l=1470u b=0                        ; 4 Mohm: once xtf lets go, fs rises to en and both sides go off alike
-XRT1 fast gt vss rhigh w=0.5u l=73.5u b=0                     ; 200 kohm
-XRT2 gt vss vss rhigh w=0.5u l=110u b=0                       ; 300 kohm: gt at 0.6 vdd while fast
-XCT gt vss cap_cmim w=16u l=16u                               ; 0.4 pF: 48 ns
-Cw1 vc vss 2f                                                 ; wire load
-Cw2 vr vss 2f                                                 ; wire load
-Cw3 gf vss 2f                                                 ; wire load
-Cw4 gs vss 2f                                                 ; wire load
+* boost: the slow pair runs at up to 100 times its current from wake until tb recovers from fast's fall,
+* so it takes the state from the fast pair's null to its own in the 0.2 us after the fast phase
+XTB ts gp tb vss sg13_lv_nmos w=0.5u l=1u
+XRB tb vss vss rhigh w=0.5u l=184u b=0                          ; 500 kohm: 0.6 uA at gp 0.72 V
+XKF fast tb cap_cmim w=16u l=16u                                ; 0.38 pF: fast's fall takes tb 0.5 V below vss
+XKE ve tb cap_cmim w=17.5u l=17.5u                              ; 0.46 pF: ve's fall at wake outweighs fast's rise
+XCB tb vss cap_cmim w=5.8u l=5.8u                               ; 50 fF: tb recovers in 0.45 us
+
+* fast pair on lim1, a quarter of it over vq: its gates stay 0.1 V below vc at 3 sigma in the slow phase
+XA1P lim1p s1p vss rppd w=0.5u l=384u b=0                       ; 200 kohm
+XB1P s1p vq vss rppd w=0.5u l=128u b=0                          ; 67 kohm: 50 kohm at the gate, 100 MHz
+XA1N lim1n s1n vss rppd w=0.5u l=384u b=0
+XB1N s1n vq vss rppd w=0.5u l=128u b=0
+XF1 gf s1p f1 vss sg13_lv_nmos w=4u l=1u                        ; 7 uA a side at typ
+XF2 vc s1n f2 vss sg13_lv_nmos w=4u l=1u
+XRF1 f1 fs vss rppd w=0.5u l=23u b=0                            ; 12 kohm: linear over most of lim1's swing
+XRF2 f2 fs vss rppd w=0.5u l=23u b=0
+XRT fs ft vss rppd w=0.5u l=3.85u b=0                           ; 2 kohm tail
+XTF ft gt vss vss sg13_lv_nmos w=2u l=0.5u                      ; tail switch; as gt falls it starves the pair
+XRU vdd fs vss rhigh w=0.5u l=73.5u b=0                         ; 200 kohm: lifts fs in 12 ns once xtf lets go
+XMDF gf gf vdd vdd sg13_lv_pmos w=1u l=0.5u                     ; small: its gate charge lands in vc as the pair tapers
+XMOF vc gf vdd vdd sg13_lv_pmos w=1u l=0.5u
+XPU gf gt fs vdd sg13_lv_pmos w=0.5u l=0.5u                     ; sourced from fs: lifts gf only once xtf has let go
+
+* taper: gt and gp at 0.6 fast
+XRT1 fast gt vss rhigh w=0.5u l=73.5u b=0                       ; 200 kohm
+XRT2 gt vss vss rhigh w=0.5u l=110u b=0                         ; 300 kohm
+XCT gt vss cap_cmim w=16u l=16u                                 ; 0.38 pF: 46 ns
+XRP1 fast gp vss rhigh w=0.5u l=73.5u b=0                       ; 200 kohm
+XRP2 gp vss vss rhigh w=0.5u l=110u b=0                         ; 300 kohm
+XCP gp vss cap_cmim w=34u l=34u                                 ; 1.7 pF: 200 ns
+Cw1 vc vss 2f                                                   ; wire load
+Cw2 vr vss 2f                                                   ; wire load
+Cw3 gf vss 2f                                                   ; wire load
+Cw4 gs vss 2f                                                   ; wire load
+Cw5 fs vss 2f                                                   ; wire load
+Cw6 ts vss 2f                                                   ; wire load
+Cw7 tb vss 2f                                                   ; wire load
 .ends pt_servo
