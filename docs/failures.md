@@ -277,3 +277,71 @@ slow_cold). Cause: the replica's 60 uA at slow_cold charged 2 pF at vrf and 5 pF
 4 pF in pt_phs) through the bypasses. Fix: 1 pF at vrf and 0.5 pF at vlo (40 and 9 kHz): 17 and 31 mV
 at 0.2 us, 3 and 1 mV at 0.25 us (build/w8). A smaller centre-tap capacitor in pt_phs would help
 more; at slow_hot the common-mode loop still settles only as the fast phase ends (open).
+
+## pt_servo and pt_lim on the balanced core: failures met in the second form
+
+### pt_servo: the fast phase too slow and too weak for the core's wake (wake_offset, typ)
+Seen: 2.7 half steps at 0.40 us at -3 sigma on pt_core (build/wo0). Cause: pt_core's common-mode wake keeps if1
+near 1 V until 0.1 us (0.13 us at slow_cold, 0.19 us at slow_hot), so the servo has under 100 ns; the old fast pair
+was starved (gates at 0.7 of lim1, tail set by gt) and its loop had a dc gain of 65. Fix: a degenerated fast pair
+with a switch tail, a boosted slow pair after the fast phase, see below: 0.17 half step (build/wo1).
+
+### pt_servo: 20.6 uA from EN (wake_offset, typ)
+Seen: ien_ua 21.6 (build/wo0). Cause: the reference divider and both mirrors were fed from en. Fix: the dividers
+run from vdd and return to ve, the drain of one enable switch; mirrors from vdd: ien_ua 1.0, all of it pt_bias's
+start-up resistor (build/wo1).
+
+### pt_servo: 8.7 uA in power-down through the core (pd, typ)
+Seen: 8.7 uA into the limiter (build/pd0). Cause: with vr at vdd in power-down the output pair was on, and the
+slow dividers fed lim2's vdd through it into the core's srv nodes. Fix: every divider returns to ve, which floats
+with en low: 51 nA for the IF path at typ (build/pd13).
+
+### pt_servo: slow pair dead after power-down (wake, typ)
+Seen: ts at 0.6 to 1.2 V until 0.3 us, the slow pair off (build/wd1). Cause: in power-down ts follows its gates
+up, and a 5 nA tail needs microseconds to bring 0.1 pF down. Fix: a 75 fF kick from ve's fall at wake, and the
+boost device on the same node.
+
+### pt_servo: fast pair leaking into vc in the slow phase (null bench, typ)
+Seen: at +3 sigma the slow loop held if1 at -199 mV, a latched state (build/nu4b), later -1.9 to -3.8 mV
+(build/nu6, nu10). Cause: the fast pair's gates sat above vc - Vt, so a path ran from the fast mirror (or fs's
+pull-up) through the pair into vc, as large as the slow tail. Fix: the fast pair's gates at a quarter of lim1
+over vq (0.3 vdd), 0.1 V below vc at 3 sigma: slow null within 0.7 mV over +-3 sigma (build/nu15).
+
+### pt_servo: a reference from ib too soft (wake, typ)
+Seen: vr moved 0.13 V during the fast phase and the output tail by about 20 % (build/wd12). Cause: vr taken from
+ib through 45 kohm carries the integrator's current into the bias diode. Fix: vr from a 30 kohm divider with 1 pF.
+
+### pt_servo: the fast mirror's gate charge at the end of the taper (wake, typ)
+Seen: -7 to -15 mV at if1 after the taper (build/wd9, wd15). Cause: as the fast pair's current falls, the mirror's
+gate charge goes into vc through its output. Fix: a 1 um by 0.5 um mirror, its pull-up sourced from fs so it acts
+only once the tail lets go, and a slow pair boosted to about 0.5 uA by a 0.5 V kick on its tail's source from
+fast's fall: -0.17 and -0.04 half step (build/wo1).
+
+### pt_servo: slow pair offset from dibl (null bench, typ)
+Seen: slow null at -0.47 mV with equal slow-pair devices (build/nu13). Cause: xs1's drain sits 0.35 V above xs2's.
+Fix: xs2 20 % wider: 0.05 mV (build/sl24).
+
+### pt_servo: fast-phase margin of 48 degrees (servo_loop, typ)
+Seen: 48 degrees at 10.4 MHz (build/sl19). Cause: the boosted slow pair, held on while fast is high, added a
+6.5 MHz path through its mirror's pole. Fix: boost at 0.6 fast through 500 kohm, the rest from the kick after
+the fast phase: 62 degrees at 7.8 MHz (build/sl24).
+
+### pt_lim: 1.28 uA in power-down at fast_hot (lim, fast_hot)
+Seen: ipd_lim_na 1279 (build/lim_fast_hot). Cause: each tail conducts 0.2 to 0.34 uA with its gate at zero at
+fast_hot (build/limpd); a 500 kohm resistor at ib did nothing (build/lim2_fast_hot), tails at L 1.5 um leaked
+more (build/lim3_fast_hot). Fix: the diode and the tails return to a footer switch that floats with en low, in
+place of the cv pull-up: 135 nA (build/lim5_fast_hot); rxd stays low.
+
+### pt_lim: under 54 dB at slow_hot (lim, slow_hot)
+Seen: 53.5 dB at 0.70 V in (build/lim_slow_hot). Fix: stages 2 and 3 at 12 um by 0.13 um: 55.7 to 56.7 dB at
+slow_hot, at least 55.7 dB at every corner over 0.50 to 0.70 V (build/lim5_*).
+
+### offset bench: the servo powered down shorted srvp to srvn (offset, typ)
+Seen: 2 of 30 samples never tripped (build/of21, first run). Cause: with the servo's en low its output pair's gates
+go to vdd and connect srvp to srvn through the floating tail. Fix: bench switches open the servo's outputs for
+the sweep, the servo stays on: 30 of 30 samples, sigma 0.36 mV (build/of24).
+
+### servo_loop bench: the core's noise in the servo's figure (servo_loop, typ)
+Seen: 3.4 pA/rtHz differential at 1 MHz at srv (build/sl21). Cause: on the real core 79 % of that power is the
+core's noise returned by the loop (build/nz4). Fix: the post script sums the servo's own parts of the .noise
+summary: 1.6 pA/rtHz (build/sl24).
