@@ -319,7 +319,7 @@ fast's fall: -0.17 and -0.04 half step (build/wo1).
 
 ### pt_servo: slow pair offset from dibl (null bench, typ)
 Seen: slow null at -0.47 mV with equal slow-pair devices (build/nu13). Cause: xs1's drain sits 0.35 V above xs2's.
-Fix: xs2 20 % wider: 0.05 mV (build/sl24).
+Fix: xs2 20 % wider: 0.04 mV (build/sl24).
 
 ### pt_servo: fast-phase margin of 48 degrees (servo_loop, typ)
 Seen: 48 degrees at 10.4 MHz (build/sl19). Cause: the boosted slow pair, held on while fast is high, added a
