@@ -15,5 +15,7 @@ Vt2 TRIM2 0 dc 0
 Vt1 TRIM1 0 dc 0
 Vt0 TRIM0 0 dc 0
 Crxd RXD VSSD 50f
-* servo held: 1 uF across its integrating capacitor freezes the state of the operating point
-Chold xdut.xsrv.vc xdut.xsrv.vr 1u
+* servo held: benches/servo_hold.inc ties its state to the operating point's through 1 ohm
+* (a large capacitor across it instead cost trap 4 to 9 Newton iterations a time point)
+Rhold xdut.xsrv.vc hold 1e12
+Vhold hold xdut.xsrv.vr dc 0

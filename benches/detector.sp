@@ -10,6 +10,7 @@ let vsup = v(vdd_src)
 let vbias_rc = v(xdut.xbias.ns) - v(xdut.xbias.nr)
 .include benches/bias_check.inc
 .include benches/trim_search.inc
+.include benches/servo_hold.inc
 
 * amplitude flatness after trim
 ac lin 3 23.8e9 24.2e9

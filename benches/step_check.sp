@@ -14,6 +14,7 @@ let vsup = v(vdd_src)
 let vbias_rc = v(xdut.xbias.ns) - v(xdut.xbias.nr)
 .include benches/bias_check.inc
 .include benches/trim_search.inc
+.include benches/servo_hold.inc
 save v(xdut.if1p) v(xdut.if1n)
 
 * h = 1 ps at reltol 1e-4, then 1e-5
