@@ -1,7 +1,8 @@
 PairedTank lna_stab: two-port stability of the LNA with its real load, both ranges
+.include cells/pt_rx.spice
 .include benches/supply.inc
-.include benches/rf_front.inc
-Xdut VDD VSS VSSA RFIN EN RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 rf_front
+Xdut VDD VDDD VSS VSSA VSSD RFIN EN RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RXD pt_rx
+Crxd RXD VSSD 50f
 V1 p1 0 dc 0 ac 1
 R1 p1 RFIN 50
 V2 p2 0 dc 0 ac 0

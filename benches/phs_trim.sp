@@ -1,7 +1,8 @@
 PairedTank phs_trim: lop against rf for every trim code, lop and lon at the searched code, both ranges
+.include cells/pt_rx.spice
 .include benches/supply.inc
-.include benches/rf_front.inc
-Xdut VDD VSS VSSA RFIN EN RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 rf_front
+Xdut VDD VDDD VSS VSSA VSSD RFIN EN RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RXD pt_rx
+Crxd RXD VSSD 50f
 Vs src 0 dc 0 ac 1
 Rs src RFIN 50
 Ven EN 0 dc {vdd}

@@ -28,7 +28,7 @@ XDA4 oa4 oa4 vssa vssa sg13_lv_nmos w=2u l=1u
 XOA vdda vssa ena fasta pt_oneshot
 CFA fasta vssa 50f
 
-* ---- case C: the LNA from EN, tank1's coil as its load ----
+* ---- case C: the LNA from EN; its supply current (both stages' collectors and 0.13 mA of bias) ----
 VSC sc 0 PWL(0 0 0.1u {vdd})
 LVC sc vc1 1n
 RVC vc1 vddc 0.2
@@ -39,13 +39,10 @@ XBC vddc vssc enc oc1 oc2 oc3 oc4 pt_bias
 XDC2 oc2 oc2 vssc vssc sg13_lv_nmos w=2u l=1u
 XDC3 oc3 oc3 vssc vssc sg13_lv_nmos w=2u l=1u
 XDC4 oc4 oc4 vssc vssc sg13_lv_nmos w=2u l=1u
-XLC vddc vssc vssac rfc ac enc 0 oc1 pt_lna
+VIC vddc vddlc 0
+XLC vddlc vssc vssac rfc ac enc 0 oc1 pt_lna
 RSC rfc 0 50
-RLFC vddc t1c 15
-CT1C t1c vssc 4p
-VIC t1c t1cm 0
-L1C t1cm a1c 236p
-R1C a1c ac 2.372
+CAC ac vssc 100f                ; tank1's capacitance on a
 
 * ---- case B ----
 VSB sb 0 PWL(0 0 10u {vdd})

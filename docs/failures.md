@@ -341,3 +341,67 @@ output reaches 3 times its final value 10 ns after EN and settles within 5 % onl
 follows it. Fix: the Miller zero (15 kohm) and 0.1 pF with the common-gate amplifier: lna_settle_ns 31.2 at
 typ, 29.4 to 33.0 ns over 30 mismatch samples (build/f_su30). Open: 45 to 61 ns at slow_hot and slow_cold
 (build/x), where pt_bias is slower.
+
+### The stand-in core hid tank2's load (second step, with the real pt_core)
+Seen: with the real pt_core in place of the stand-ins, the committed front end gave rf 6.6 mV and lop 6.7 mV at
+-50 dBm lp (44 mV^2), a phase move of 5.3 degrees and the trim code at 27 (build/b1_phs, typ). Cause: the core's rf
+input is 706 ohm in parallel with 45 fF, and its upper gates behind their 200 ohm are 1.24 kohm in parallel with
+9.3 fF a side (AC of the core alone, build/x/core_y.sp); with tank2's own 4.5 kohm, its loaded Q fell from 10 to 5.5.
+Fix: tank2 for the real load: no damping resistor, 2 x 250 pH at K 0.7 on 103 fF a side, loaded Q 9 (a tank of
+coil Q 15 and loaded Q 9 on these gates is 500 ohm a side whatever its L); Ck 10 fF; banks resized (below).
+
+### lna_stability, fifth attempt: Cmu neutralised by a winding on tank1's coil (kept, with a second stage)
+Tried: tank1's coil moved into pt_lna with a second winding (K 0.7, 1:1) that carries -0.7 a back to the base
+through Cn, the 500 ohm input shunt and the 3.5 kohm feedback removed. (1) The winding's cold end on VSS: mu 0.42 to
+0.73 at 27 GHz (build/x r_n1_*): port 2's return current through the 50 pH VSS lead moves that end, and Cn brings
+the motion to the base. (2) Its cold end on VSSA: mu 1.02 to 1.04, limited at 100 GHz (r_n2_*). (3) Re-matched,
+tanks retuned: 412 mV^2 lp, 207 mV^2 hg (r_j_cn10, S11 -7 dB). Cause of the shortfall: the stage's output
+conductance with the match at its base, 2.3 mS at 24 GHz, loads tank1 to 216 ohm; and hg needs about twice lp's
+power gain (500 mV^2 at -54 dBm against 640 at -50), which doubling one stage's current does not give (+1 dB).
+Kept: the winding on stage 2 of the two-stage LNA below.
+
+### A second gain stage: three interstages that failed
+(1) A tuned interstage (1.46 nH with 100 ohm): mu -1.2 at 7 GHz (r_k0): an inductive collector load turns stage 1's
+Cmu into a negative input conductance below its resonance. (2) A transformer interstage (primary on VSSA, secondary
+on VSS) to keep the VSS lead's motion off stage 2: mu below 0 at 25 to 33 GHz for every coupling tried (r_E*, r_G*).
+(3) An AC-coupled common-base second stage: 440 to 580 mV^2 lp, 230 to 315 hg at 3.7 mA (r_R*). Kept: a common
+emitter stage 1 (Nx 3, 1.5 mA) on VSSA with a 100 ohm resistive load, coupled to a common emitter stage 2 (Nx 4,
+1.2 mA) on VSS whose load is tank1 and whose Cmu the winding cancels (Cn 7 fF behind 250 ohm).
+
+### mu with port 2 returned to ground: the VSS lead in the input loop
+Seen: the two-stage LNA at 1000 to 1500 mV^2 had mu 0.83 to 0.97 at 15 and 44 GHz in hg (build/x r_y0, r_L*); with
+port 2 returned to VSS instead of ground the same circuit gave 1.00 to 1.08 (r_F0, r_X3), with an ideal VSS lead
+1.02 to 1.06 (r_D0_vss0). Cause: port 2's current returns through the 50 pH VSS lead (0.23 V at VSS a volt at a,
+44 GHz, build/x/q_pa), and reached the input through VSS-referred parts: the base line's decoupling (vb to VSS,
+then 2.2 kohm to the base), the class-AB drains, the base wire load, and stage 1's load. Fix: the base line split by
+1 kohm into the loop's node (decoupled to VSS) and the bases' line (decoupled to VSSA); the base route over VSSA;
+30 fF from the base to VSSA; a 150 ohm and 2 nH shunt from RFIN to VSSA for the band below; 250 ohm in series with
+Cn. mu 1.104 lp, 1.067 hg at typ (build/g_lna_stab_typ), 714 and 828 mV^2 (build/g_phs_trim_typ). Open: 1.008 in hg
+at fast_cold, 47 GHz (build/g_lna_stab_fast_cold); Cn 6 fF gave 1.017 there and 639 mV^2 at typ: not kept.
+
+### The LNA's loop overshot behind pt_bias
+Seen: lna_settle_ns 48.5 at typ (build/c7_su): the supply current rose to 2.9 times its final value at 20 ns and
+rang, stage 2 following the base line open loop. Fix: 0.15 pF Miller capacitor and a 22 kohm zero: 29.3 to 31.7 ns
+over 30 mismatch samples (build/g_startup_typ); 43.0 ns at slow_cold, 50.2 ns at slow_hot (build/d2_su_*). The startup bench now times the LNA's supply current (both collectors and
+0.13 mA of bias), since tank1's coil is inside pt_lna.
+
+### Bank2's steps on the smaller tank2
+Seen: the bits scaled from the first pass gave steps of 49 to 188 MHz (build/c1_phs). Cause: a floating switch's off
+capacitance (with its bias resistors about 0.8 fF a um) makes a bit's step C^2 / (C + Cp), not C. Fix: each bit set
+against its measured step (build/c2_phs to c6_phs): range 3.35 GHz, LSB 109 MHz at code 14, 85 to 133 MHz across
+the range, monotonic (build/g_phs_trim_typ). Open: 130 MHz at the code the slow corners pick (build/g_phs_trim_slow_*).
+
+### The chain's operating point at fast_hot (open)
+Seen: s11, lna_stab and phs_trim on pt_rx stop at fast_hot: gmin and source stepping fail and the transient
+operating point ends in NaN at the LNA's first npn (build/k_s11_fast_hot, build/k_lna_stab_fast_hot,
+build/k_phs_trim_fast_hot). The committed cells fail the same deck there (build/y/op_old.sp), the LNA with pt_bias
+alone converges (build/y/lna_fh.sp), and any nodeset, an option such as pivtol or gmin, or a 10 ohm change in one
+resistor lets it converge: Newton's path, not a missing solution. Not fixed here.
+
+### abs(a) and abs(lop) across the cap corners (open)
+Seen: am_a -4.97 % at fast_cold, am_lo 2.94 % at slow_cold and 2.75 % at slow_hot (build/g_phs_trim_*), against
+-2.04 and 0.79 % at typ; the committed front end on stand-ins gave -1.67 % and 2.86 % (build/old/build/o_fc, o_sc).
+At typ the detector bench, which takes a and lop from ground, reads 1.77 and 1.97 % (build/g_det): lop's tilt exceeds
+a's by 2.8 % from VSS and 3.7 % from ground (Ck's j w and the trim's residual), so tank1 sits where both pass.
+Cause: the code that recentres tank2 (mostly MIM) over the cap corner moves tank1 (mostly the rf gates, the npn and
+wire load) by bank1's tracking ratio, which is set at typ. Not fixed: more MIM on tank1 lowers its impedance.
