@@ -473,3 +473,31 @@ At typ the detector bench, which takes a and lop from ground, reads 1.77 and 1.9
 a's by 2.8 % from VSS and 3.7 % from ground (Ck's j w and the trim's residual), so tank1 sits where both pass.
 Cause: the code that recentres tank2 (mostly MIM) over the cap corner moves tank1 (mostly the rf gates, the npn and
 wire load) by bank1's tracking ratio, which is set at typ. Not fixed: more MIM on tank1 lowers its impedance.
+
+## pt_bias and the chain's benches: failures met in the second form
+
+### Trap lets a settled branch current drift (startup, typ)
+Seen: with trap as the default method the bias output current, read through a 0 V source, crept from
+12.0 to 11.3 uA over 10 us while every node voltage of pt_bias stayed put (build/b_start, and a
+12-transistor bias deck by hand). Cause: the trapezoidal rule carries a capacitor's current forward
+undamped, so the current read at a large, settled step keeps its error. Fix: startup runs gear, said in
+the deck (a slow non-RF bench); the RF decks read voltages and inductor currents only.
+
+### pt_bias: the start-up kick overshot eight times
+Seen: with a 0.1 pF kick from en to the start-up gate and a 1 um by 0.5 um start-up device the output
+current peaked at 81 uA, 8 times its final 10 uA, 4 ns after en (bias deck by hand, gear, typ), and
+the LNA's bias loop rang on it (pt_lna notes above). Cause: the kick holds the start-up device on
+until vbn has risen, while it sinks hundreds of uA from vbp. Fix: a 0.5 um by 1 um device and a 30 fF
+kick: 18 uA peak, settled within 5% in 29 to 43 ns over the corners (build/b_start2).
+
+### pt_bias: fewer devices cost 13% of current
+Seen: without the first cut's cascode the core ran at 11.1 uA (build/b_start). Cause: M2's
+drain-induced barrier lowering at 0.67 V of drain. Fix: core resistor 37 um long instead of 32.7 um:
+9.60 uA at typ (build/b_start2); the bias check's nominal currents were taken again from that run.
+
+### CW benches: a 1 uF hold across the servo's capacitor slowed trap fourfold
+Seen: the detector's 160 ns took 16 minutes instead of 4 (13.6 Newton iterations a time point,
+build of the integration copy, detector at typ), and a 10 ns run with RF off took 8.9 iterations a
+point against 2.0 without the hold. Cause: 1 uF at a 1 ps step is a companion conductance of 2e6 S,
+whose current the Newton test must settle to reltol. Fix: the state is held through 1 ohm to a source
+set from the operating point (benches/servo_hold.inc): 2.0 iterations a point.
