@@ -1,19 +1,8 @@
-* startup: pt_bias settling and pt_oneshot width, two transients in one run (two copies of the circuit).
+PairedTank startup: pt_bias settling, pt_oneshot width and the LNA's settling from EN
+* gear: under trap a settled branch current drifts over microseconds at a 1 ns step (docs/failures.md)
 .option method=gear
-* Case A: VDD on (0.1 us ramp), settled, EN rises at 2.0 us: time until the bias output current stays
-*         within 5% of its final value (mean over 3.8..4.0 us). -> settle_a_us
-* Case B: EN tied high while VDD ramps 0 -> {vdd} over 10 us; time from VDD at 95% (9.5 us) until the
-*         output current stays within 5% of its final value (mean over 11.8..12.0 us); 0 when it is
-*         already inside at 95%. -> settle_b_us
-* settle_us = worse of the two (spec 0.05 us, limit 0.3 us); fast_us = one-shot high width in case A.
-* Also printed: ib_ua = case A final output current (uA), icore_ua = core current probe v(ns,nr)/R (uA,
-* R from the corner's rsh_rppd),
-* settle01_a_us = case A time to within 0.1% (spec 0.15 us), idd_ua = case A total pt_bias supply current (uA).
-* Each measure has its own name and is preset to 99: a failed measure prints 99.
-* Supply network per the plan: VDD through 1 nH + 0.2 ohm from {vdd}, VSS through 50 pH.
-* The blocks' NMOS diodes are stood for by sg13_lv_nmos diodes w=2u l=1u (about 0.43 V at 10 uA).
 
-* ---- case A ----
+* case A: EN rises at 2 us on a settled VDD
 VSA sa 0 PWL(0 0 0.1u {vdd})
 LVA sa va1 1n
 RVA va1 vdda 0.2
@@ -28,7 +17,7 @@ XDA4 oa4 oa4 vssa vssa sg13_lv_nmos w=2u l=1u
 XOA vdda vssa ena fasta pt_oneshot
 CFA fasta vssa 50f
 
-* ---- case C: the LNA from EN; its supply current (both stages' collectors and 0.13 mA of bias) ----
+* case C: the LNA from EN, timed on its supply current
 VSC sc 0 PWL(0 0 0.1u {vdd})
 LVC sc vc1 1n
 RVC vc1 vddc 0.2
@@ -44,7 +33,7 @@ XLC vddlc vssc vssac rfc ac enc 0 oc1 pt_lna
 RSC rfc 0 50
 CAC ac vssc 100f                ; tank1's capacitance on a
 
-* ---- case B ----
+* case B: EN tied high while VDD ramps over 10 us, timed from 95% of VDD
 VSB sb 0 PWL(0 0 10u {vdd})
 LVB sb vb1 1n
 RVB vb1 vddb 0.2
@@ -139,7 +128,7 @@ if ifin_a lt 98
   let ib_ua = ifin_a * 1e6
 end
 if ins_a lt 98
-* R of XRC at the corner's rppd sheet resistance: w=1u l=32.7u, weff = 1.006u; head 35 ohm
+* XRC at the corner's rppd sheet resistance: w=1u l=37u, weff 1.006u, head 35 ohm
   let icore_ua = ins_a / (rsh_c * 37 / 1.006 + 35) * 1e6
 end
 if idd_a lt 98

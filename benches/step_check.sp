@@ -16,14 +16,28 @@ let vbias_rc = v(xdut.xbias.ns) - v(xdut.xbias.nr)
 .include benches/trim_search.inc
 .include benches/servo_hold.inc
 save v(xdut.if1p) v(xdut.if1n)
+* a run that stops short (timestep too small, seen once at fast_cold) runs again at another print step
+set reruns = 0
 
 * h = 1 ps at reltol 1e-4, then 1e-5
 tran 50p 60n 0 1p
+let tn = time[length(time) - 1]
+if tn < 59.9e-9
+  let rr = $reruns + 1
+  set reruns = "$&rr"
+  tran 40p 60n 0 1p
+end
 .include benches/step_meas.inc
 set mh4 = "$&mk"
 set sh4 = "$&sp"
 option reltol=1e-5
 tran 50p 60n 0 1p
+let tn = time[length(time) - 1]
+if tn < 59.9e-9
+  let rr = $reruns + 1
+  set reruns = "$&rr"
+  tran 40p 60n 0 1p
+end
 .include benches/step_meas.inc
 set mh5 = "$&mk"
 set sh5 = "$&sp"
@@ -32,11 +46,23 @@ set sh5 = "$&sp"
 alter vselh dc = 0
 alter vselq dc = 1
 tran 50p 60n 0 0.25p
+let tn = time[length(time) - 1]
+if tn < 59.9e-9
+  let rr = $reruns + 1
+  set reruns = "$&rr"
+  tran 40p 60n 0 0.25p
+end
 .include benches/step_meas.inc
 set mq5 = "$&mk"
 set sq5 = "$&sp"
 option reltol=1e-4
 tran 50p 60n 0 0.25p
+let tn = time[length(time) - 1]
+if tn < 59.9e-9
+  let rr = $reruns + 1
+  set reruns = "$&rr"
+  tran 40p 60n 0 0.25p
+end
 .include benches/step_meas.inc
 set mq4 = "$&mk"
 set sq4 = "$&sp"
@@ -62,6 +88,7 @@ if cs5 > csw
   let csw = cs5
 end
 echo "step_err_pct = $&errw"
+echo "reruns = $reruns"
 echo "centre_shift_hs = $&csw"
 .endc
 .end

@@ -501,3 +501,40 @@ build of the integration copy, detector at typ), and a 10 ns run with RF off too
 point against 2.0 without the hold. Cause: 1 uF at a 1 ps step is a companion conductance of 2e6 S,
 whose current the Newton test must settle to reltol. Fix: the state is held through 1 ohm to a source
 set from the operating point (benches/servo_hold.inc): 2.0 iterations a point.
+
+### step_check at h = 2 ps: the mark/space centre moved (typ, fast_cold)
+Seen: at a 2 ps maximum step the CW step held (8.04 against 8.14 mV at h/4, reltol 1e-4, typ) but the
+centre of mark and space moved by 0.18 half step at reltol 1e-4 and 0.71 at 1e-5 (build/h2_sc_typ);
+0.20 and 0.71 half step at fast_cold (build/h2_sc_fc), against 0.1. Cause: the source is pre-warped for
+steps of exactly h; where the step control shortens them (most of the time at reltol 1e-5), a tone
+pre-warped for 2 ps stands up to 180 MHz below its frequency, which is most of the FSK deviation. Fix:
+h = 1 ps, where the pre-warp is 45 MHz: 0.53 % and 0.084 half step at fast_cold (build/sc1_fc). The
+decode runs at 2 ps decoded without error at typ and slow_hot in both ranges (build/h2_dlp, build/h2_dhg,
+build/h2_dlp_sh, build/h2_dhg_sh), in 15 minutes each, eight side by side; they are not the project's h.
+
+### step_check: a transient stopped short at fast_cold (CI)
+Seen: in the CI run of the previous commit, step_check at fast_cold gave no value: a measure read past a
+run that had stopped, and its figure came out as garbage. At 2 ps the fourth run (0.5 ps, reltol 1e-4)
+stopped at 1.8 ps with "timestep too small" in the LNA's first npn (build/h2_sc_fc); the same run
+alone, or after three runs of 3 ns, did not stop. Cause: Newton fails at one time point of one run at
+fast_cold, depending on the state the run starts from; not found further. Fix: a run that ends before
+59.9 ns runs once more at another print step, and the bench prints how many reran (reruns); a second
+stop leaves the figures without a value, which fails the rows.
+
+### step_cw at the slow corners, attempt 1: the LNA's reference in rsil (slow_hot, slow_cold)
+Seen: the CW step is 1.99 mV at slow_hot and 3.19 mV at slow_cold against 8.04 at typ and 3 at least
+(detector, build/det_slow_hot, build/det_slow_cold; cw_step at typ, build/cw_typ). Cause: at slow_hot the
+LNA's gain to a falls 4.2 dB (27.5 against 31.7 dB lp, build/sh_s11) with gm/VT and 12% less collector
+current, and it acts twice, on rf and on lo; the core's K12 falls from 5.62 to 3.86 mA/V2 (core_dc,
+build/sh_core_dc). At slow_cold pt_bias gives 6.55 uA against 9.60, and the LNA's collector current
+follows it (0.96 against 1.53 mA, build/sc_s11). Tried: RREF in rsil (+3100 ppm/K), so that the
+collector current follows temperature: 2.77 mV at slow_hot, but 2.44 mV at slow_cold (build/rsil_det_slow_hot,
+build/rsil_det_slow_cold); not kept. Next: a reference for the LNA from a difference of two Vbe, so that
+its gm is set by a resistor ratio and not by pt_bias's current.
+
+### CI took 76 minutes against 75
+Seen: the CI run of the previous commit took 76 minutes, 60 of them in the specification's rows.
+Cause: fifteen runs of 20 to 25 minutes (thirteen decode runs and step_check at two corners) fill two
+waves of eight, and the swapped-LO fault ran the 160 ns detector at five corners after them. Fix:
+step_check is listed first, so that its two runs start in the first wave, and the fault is judged on
+cw_step, 60 ns (132 s at typ, build/cw_typ).
