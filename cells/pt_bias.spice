@@ -12,7 +12,7 @@ XM4 vbn vbp vdd vdd sg13_lv_pmos w=8u l=1u        ; closes the loop into M1
 * start-up
 * x follows en, so it is low in power-down and high until the core runs
 XRX en x vss rhigh w=0.5u l=368u b=0              ; 1 Mohm holds x up: 1.2 uA from en
-XCX en x cap_cmim w=4.5u l=4.5u                   ; 30 fF: x jumps with en's edge, past the rhigh's own slow RC
+XCX en x cap_cmim w=5.5u l=5.5u                   ; 45 fF: x jumps with en past the rhigh's slow RC; 30 fF left the LNA at 51.6 ns
 XMSN x vbn vss vss sg13_lv_nmos w=4u l=1u         ; 1/2 of M1: 5 uA beats XRX once the core runs
 XMST vbp x vss vss sg13_lv_nmos w=0.5u l=1u       ; sinks from vbp while x is high; weak: 1u/0.5u overshot 8x
 

@@ -3,117 +3,150 @@
 PairedTank is a duty-cycled wake receiver for the body-worn hub of a wearable patch network. It decodes
 binary FSK at 50 Mb/s, ±200 MHz about 24.0 GHz (mark 24.2 GHz, space 23.8 GHz), into CMOS bits on RXD,
 from -50 dBm in range lp and -54 dBm in range hg, from 1.08 to 1.32 V and -20 to 85 C. It detects
-frequency by quadrature FM detection: a coupled-resonator phase shifter gives 90 degrees at 24.0 GHz and
-a stacked NMOS dual-gate mixer multiplies the signal by its shifted copy. Every block is hand-written
-SPICE at transistor level on the IHP SG13G2 kit (npn13G2 in the LNA, sg13_lv MOS elsewhere, cap_cmim and
-rppd passives, coils written inline with their Q-15 series resistance), simulated in ngspice 45.
+frequency by quadrature FM detection: a coupled-resonator phase shifter gives 90 degrees at 24.0 GHz,
+and a balanced pair of stacked NMOS dual-gate mixers multiplies the signal by its shifted copy (lop) and
+by the copy's inverse (lon), so that if1p - if1n follows the frequency offset while the self-mixing terms
+cancel. Every block is hand-written SPICE at transistor level on the IHP SG13G2 kit (npn13G2 in the LNA,
+sg13_lv MOS elsewhere, cap_cmim, rppd, rhigh and rsil passives, coils written inline with their Q-15
+series resistance), simulated in ngspice 45. The chain holds 106 transistors.
 
-This is the first cut: every block exists at transistor level and the chain is simulated once from
-enable; nothing is drawn yet. The table below says honestly where each row of the specification stands.
+This is the second form of the design, the balanced detector. Nothing is drawn yet: every row is
+simulated on the schematic, with estimated wire loads on the nets between blocks and on the RF nodes.
 
 ## Block diagram
 
 ```
- RFIN ──[pt_lna]──a──[pt_phs: tank1 ──Ck── tank2, both trimmed by one code]──lo──┐
- 50 Ω    npn13G2 CE  │   (tank1 is the LNA's load)                                │ upper gate
- RANGE ──► bias x2   └──── DC block ──────────────────────────rf─────────────────┤ lower gate
- TRIM[4:0] ─────────────────► pt_phs                                               ▼
-                                     ┌─────────────── pt_core ───────────────────────┐
-                                     │ dual-gate mixer ──► IF stage 1 (resistive fb) │──if1──[pt_lim]──► RXD
-                                     └──────────────────────▲────────────────────────┘       │ lim2
-                                                            └── srv ──[pt_servo]◄────────────┘
- EN ──[pt_oneshot]── fast (0.2 us) ──► pt_servo          EN ──[pt_bias]── currents to every block
+ RFIN ─[pt_lna]─a─[pt_phs: tank1 ─Ck─ tank2 (differential lop/lon), one trim code]
+ 50 Ω  npn13G2 │  two stages                    │lop        │lon
+ RANGE ─► x2   └─ DC block ─ rf ─────────┬──────┼───────────┼──────┐
+ VSSA: LNA emitter return               ▼      ▼           ▼      │
+                              ┌─────────── pt_core ─────────────────┐
+                              │ stack A: rf × lop   stack B: rf × lon│
+                              │ matched loads + common-mode loop     │
+                              │ IF stage 1 on each side              │─if1p/if1n─[pt_lim]─► RXD
+                              └───────────────▲──────────────────────┘        │ lim1, lim2
+                                              └── srvp/srvn ─[pt_servo]◄──────┘
+ EN ─[pt_oneshot]─ fast (0.2 us) ─► pt_servo, pt_core (bias filters bypassed)
+ EN ─[pt_bias]─ a current to each block
 ```
-
-Top cell `pt_rx` (cells/pt_rx.spice): VDD VDDD VSS VSSD RFIN EN RANGE TRIM4..TRIM0 RXD. One leaf block a
-file in cells/: pt_bias, pt_oneshot, pt_lna, pt_phs, pt_core, pt_lim, pt_servo.
 
 ## Results
 
-Every row of the specification and the project's own rows, at each corner the run measured (a
-mismatch row gives its samples' count; its sigma is in the run's report). 'no figure' means the run
-gave none: the reason is in signoff/pending.
-
-| row | limit | typ | slow_hot | slow_cold | fast_cold | fast_hot | state |
-|---|---|---|---|---|---|---|---|
-| decode_lp | <= 0 bits | 6 | 3 | 12 | 5 | 12 | missed |
-| decode_hg | <= 0 bits | 1 | 5 | 12 | 6 | 12 | missed |
-| s11_hg | <= -8 dB | -8.657 | -9.414 | -8.47 | -16.91 | -10.31 | met |
-| s11_lp | <= -6 dB | -14.34 | -12.09 | -8.798 | -15.89 | -21.62 | met |
-| if_step | >= 1 mV | 2.742 | -0.4196 | 7.586 | 7.206 | 5.071 | missed |
-| offset_sigma (stretch) | (sigma of 30 samples) mV |  |  |  |  |  | no figure |
-| wake_lp | <= 0.7 us | 99 | 99 | 99 | 99 | 99 | missed |
-| wake_hg | <= 0.7 us | 99 | 99 | 99 | 99 | 99 | missed |
-| pdn_current | <= 2 uA |  |  |  |  | 1.155 | met |
-| power_lp | <= 6.0 mW | 4.337 |  |  |  |  | met |
-| power_hg | <= 9.6 mW | 7.508 |  |  |  |  | met |
-| lna_stability | >= 1 | 0.1072 | 0.4691 | 0.334 | -0.1374 | -0.08758 | missed |
-| servo_pm_fast | >= 45 deg | 62.61 | 80.43 | 111.2 | 60.96 | 63.59 | met |
-| servo_pm_slow | >= 45 deg | 85.98 | 102.8 | 91.17 | 87.25 | 87.64 | met |
-| bias_startup | <= 0.3 us | 0.03334 | 0.04075 | 0.03906 | 0.02902 | 0.02935 | met |
-| model_fit | <= 10 % |  |  |  |  |  | no figure |
-| decode_hg60 (stretch) | <= 0 bits | 4 | 12 | 12 | 6 | 12 | missed |
-| lna_nf (stretch) | <= 6 dB | 4.892 | 6.053 | 5.078 | 3.877 | 4.827 | missed |
-| decode_lp_typ | <= 0 bits | 6 |  |  |  |  | missed |
-| decode_hg_typ | <= 0 bits | 1 |  |  |  |  | missed |
-| pedestal | <= 2 steps | 1.12 | 1.305 | 0.5515 | 0.2862 | 3.499 | missed |
-| am_a | <= 2 % | 3.205 | 7.247 | 9.046 | 0.6764 | 1.858 | missed |
-| am_lo | <= 2 % | 1.624 | 8.925 | 10.98 | 2.825 | 3.187 | missed |
-| trim_spare_lp | >= 2 codes | 15 | 7 | 7 | 2 | 2 | met |
-| late_carrier_pedestal | <= 0.25 steps | 1.12 | 1.305 | 0.5515 | 0.2862 | 3.499 | missed |
-| noise_margin_lp | >= 5 sigma | -0.1422 | -0.1913 | -1.228 | -0.5047 | -0.3731 | missed |
-
-Figures from the CI run of .ci/run in a clean clone (signoff run signoff/pairedtank.toml, build/signoff/pairedtank), 2026-12-22; generated by `python3 -m ptrx.report` from its spec/values.csv.
+The table of every row at each corner is generated by `python3 -m ptrx.report` from the CI run's spec/values.csv; it is added from the CI run of this commit.
 
 ## Set-up
 
     make typ        # the main job: trim search, then wake and decode from enable at typical (RANGE=lp PIN=-50)
     make test       # pytest on the measurements (ptrx/), signals with known answers
 
-`make typ RANGE=hg PIN=-54`, `make corners RANGE=.. PIN=..` (the five corners), `make wake` (wake, ready and
-servo-error figures and build/wake.png), `make signoff`. The later steps' targets (layout, extract, model,
-sweep, datasheet) stop with a message that they are not built yet. The first `make` builds a Python
-environment in build/venv from requirements.txt.
+`make typ RANGE=hg PIN=-54`, `make corners RANGE=.. PIN=..` (the five corners), `make wake` (wake, ready
+and servo-error figures and build/wake.png) and `make stimulus` (regenerates benches/stim from
+ptrx.stimulus) are the other verbs. The later steps' targets (layout, extract, model, sweep, datasheet)
+stop with a message that they are not built yet. The first `make` builds a Python environment in
+build/venv from requirements.txt.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool on this machine: `signoff run signoff/pairedtank.toml`
-(what `make signoff` and CI run) simulates every bench at every corner the rows ask for and judges the
-rows of the specification, which signoff/pairedtank.limits.toml holds as an unchanged copy of the locked
-limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed is on the pending list, signoff/pending, which CI prints: each row not met at some
-corner, and each cell, bench or fault not built yet, with its reason.
+(what `make signoff` and CI run) simulates every bench at every corner the rows ask for, runs the
+planted faults, and judges the rows of the specification, which signoff/pairedtank.limits.toml holds as
+an unchanged copy of the locked limits, beside the project's own rows in signoff/pairedtank.toml. Its
+last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+failed is on the pending list, signoff/pending, which CI prints: each row not met at some corner, and
+each cell, bench or fault not built yet, with its reason.
 
-## Run times (single thread, one ngspice run, at typ unless named)
+CI (.ci/run) installs what it uses, runs `make test` and `make signoff`, prints the pending list and
+fails on SIGNOFF FAIL or ERROR.
 
-Measured from each run's deck and log times on this machine (8 cores, other runs beside them), in the
-runs named; the decode benches first, as the design review asks (R12).
+## Pins of the top cell pt_rx (cells/pt_rx.spice, in this order)
+
+| pin | what |
+|---|---|
+| VDD | 1.08 to 1.32 V: LNA, mixer, IF, servo, bias |
+| VDDD | same range, the limiter's CMOS output stage alone |
+| VSS | ground of everything but the LNA's first emitter and the output stage |
+| VSSA | the LNA's first-stage emitter return and its input network, a bump of its own |
+| VSSD | ground of the limiter's CMOS output stage, paired with VDDD |
+| RFIN | 50 Ω input, DC-blocked inside |
+| EN | CMOS; low is power-down |
+| RANGE | CMOS; 0 = lp, 1 = hg (LNA bias doubled) |
+| TRIM4..TRIM0 | CMOS, binary code of the phase shifter's trim banks |
+| RXD | CMOS on VDDD; 1 = mark |
+
+## Blocks (one leaf cell a file in cells/)
+
+Currents at typical, 1.2 V, range lp, from the operating points of the runs named.
+
+| cell | what it is | transistors | current | run |
+|---|---|---|---|---|
+| pt_bias | beta-multiplier constant-gm core, start-up kicked from EN, one output mirror a block | 12 MOS | 59 uA | startup, build/t_startup |
+| pt_oneshot | RC one-shot holding fast high for 0.17 to 0.23 us after EN | 7 MOS | none after fast | startup, build/su_* |
+| pt_lna | two npn13G2 common-emitter stages, the first on VSSA into 100 Ω, the second into tank1 with its Cmu neutralised by a winding on tank1's coil; class-AB bias loop whose reference RANGE doubles; RC start-up from EN | 2 npn, 14 MOS | 2.84 mA (lp) | startup, build/t_startup |
+| pt_phs | Ck from a into tank2, a differential resonator of two coupled coils (K 0.7) with lop and lon; a DC-blocked copy of a is rf; 5-bit banks on tank1 and, differentially, on tank2 | 9 MOS (switches) | none | phs_trim, build/t_phs_trim |
+| pt_core | balanced detector: two 12 um by 0.18 um dual-gate stacks on rf, lop and lon, PMOS loads over 300 Ω with a common-mode loop on their shared gate, a 10 kΩ transimpedance stage each side; vrf, vlo and the load gate filtered, the filters bypassed while fast | 26 MOS | 1.01 mA | core_dc, build/t_core_dc |
+| pt_lim | differential limiter on if1p - if1n, then an inverter on VDDD/VSSD | 18 MOS | 0.36 mA + 13 uA | lim, build/t_lim |
+| pt_servo | gm-C integrator on lim1 (fast phase, tapered) and lim2 (slow phase) into a differential current at srvp/srvn | 18 MOS | 0.09 mA | wake_offset less core and lim, build/t_wake_offset |
+
+Transistor count of the chain: 12 + 7 + 16 + 9 + 26 + 18 + 18 = 106 (plan: at most 110).
+
+## Simulating the RF chain
+
+Every RF transient (decode_*, detector, cw_step, step_check, pdn) runs method=trap with reltol 1e-4 set
+in its deck, at a maximum step h = 1 ps, with its source pre-warped for that step by ptrx.stimulus
+(benches/stim, generated; a tone of frequency f runs at atan(π f h)/(π h), so that the trapezoidal
+rule hears it at f; mark and space each). Only startup runs gear, said in its deck (a slow bench that
+reads a settled branch current).
+
+h was chosen by step_check, the chain's CW step (24.2 against 23.8 GHz, servo held) at h and h/4, each
+at reltol 1e-4 and 1e-5:
+
+| h | corner | step at h, 1e-4 / 1e-5 (mV) | step at h/4, 1e-4 / 1e-5 (mV) | worse step error | worse centre shift | run |
+|---|---|---|---|---|---|---|
+| 1 ps | typ | 8.04 / 8.06 | 8.12 / 8.06 | 0.94 % | 0.072 half step | build/sc1_typ |
+| 1 ps | fast_cold | 23.40 / 23.52 | 23.30 / 23.40 | 0.53 % | 0.084 half step | build/sc1_fc |
+| 2 ps | typ | 8.04 / 7.72 | 8.14 / 8.12 | 4.97 % | 0.71 half step | build/h2_sc_typ |
+| 2 ps | fast_cold | 23.36 / 23.44 | no value / 23.38 | no value | 0.20 half step at 1e-4 | build/h2_sc_fc |
+
+The limits are 3 % and 0.1 half step (rows step_check_step and step_check_centre). At 2 ps the
+pre-warp is 180 MHz, and wherever the step control shortens the step below h (most of the time at
+1e-5) the tone stands that far off its frequency, so the centre moves; at 1 ps the pre-warp is 45 MHz.
+The decode runs decode without error at 2 ps too (build/h2_dlp, build/h2_dhg, build/h2_dlp_sh,
+build/h2_dhg_sh), but 1 ps is the step that step_check shows.
+
+## Run times (single thread, one ngspice run each)
+
+From each run's start and end on this machine (8 cores), with other runs beside it as named.
 
 | bench | run time | run |
 |---|---|---|
-| decode_lp | 41 min (trim search and noise about 50 s, then 0.70 us of transient at a 1 ps maximum step: about 700,000 time points, 2.5 Newton iterations each, 1.5 ms a iteration for 149 sg13_lv transistors) | build/dec_lp |
-| decode_hg | 41 min | build/dec_hg |
-| decode_hg60 | about 41 min (the same deck at -60 dBm) | not run apart; CI |
-| pdn (fast_hot) | 22 min (300 ns at a 5 ps maximum step with RF on) | build/pdn_fh |
-| detector | 6 to 6.5 min (160 ns at 1 ps) | build/det_typ, build/c_det |
-| startup | 37 s | build/c_startup |
-| offset | 16 s a mismatch sample, 30 samples | build/t_offset |
-| lim | 15 s | build/t_lim |
-| phs_trim | 10 s | build/p1 |
-| s11 | 9 s | build/c_s11 |
-| lna_stab | 8 s | build/c_lna_stab |
-| lna_nf | 7 s | build/c_lna_nf |
-| servo_loop | 5 s | build/c_servo_loop |
-| wake_if (no row uses it) | 68 s | build/w6 |
-| core_dc (no row uses it) | about 70 s | build/dev_core2 |
+| decode_lp | 20.8 min at typ (1247 s: trim search and .noise about a minute, then 0.65 us at 1 ps), two to nine runs beside it | build/dlp1 |
+| decode_hg60 | 26.5 min (1591 s; decode_hg and the other decode benches run the same deck) | build/dhg60 |
+| decode_lp, decode_hg at 2 ps (not used) | 15 min, eight side by side | build/h2_dlp, build/h2_dhg |
+| step_check | 21.8 min at fast_cold (1305 s, about six beside it); 28 min at typ (1684 s, with up to 90 mismatch runs beside it for ten minutes) | build/sc1_fc, build/sc1_typ |
+| detector | 4.9 min (290 s at slow_cold, 298 s at slow_hot, five beside) | build/det_slow_cold, build/det_slow_hot |
+| cw_step | 2.2 min (132 s) | build/cw_typ |
+| pdn (fast_hot) | 82 s | build/fault_no_lna_pdn_fh (the same deck on the fault copy); 56 s at 2 ps (build/h2_pdn_fh) |
+| core_dc | 95 s | build/t_core_dc |
+| phs_trim | 35 s | build/t_phs_trim |
+| wake_offset | 25 s | build/t_wake_offset |
+| lna_stab | 20 s | build/t_lna_stab |
+| startup | 16 s a sample (the row lna_settle runs 30) | build/t_startup |
+| s11 | 16 s | build/t_s11 |
+| lna_nf | 16 s | build/t_lna_nf |
+| servo_loop | 6 s | build/t_servo_loop |
+| offset | 5 s a sample, 30 samples | build/t_offset |
+| lim | 3 s | build/t_lim |
+| core_balance | 2 s a sample, 30 samples | build/t_core_balance |
 
-CI: the fifteen decode runs (three decode benches at five corners) alone are about 615 minutes of one
-thread, and with eight of them side by side each took 45 to 52 minutes, so CI cannot finish under the
-60-minute aim on 8 cores with this design. The CI run in a clean clone took 1 h 44 min to the end of the specification rows (started 20:19, spec verdict at 22:03; 6253 s of it in the spec check), after which the planted faults rerun their rows (startup at five corners, pdn at fast_hot, about 22 minutes): about 2 h 10 min in all; the run had not ended when this was written, and its spec verdict listed if_step at slow_hot as the one miss not yet on the pending list, which has since been added. The cost is the 1 ps step that the plan requires
-(R12) times the PSP model's 10 us an evaluation: fewer transistors in the chain is the way to a shorter CI.
+CI's duration on 8 cores is added from the CI run of this commit.
 
 ## Documents
 
-- docs/review.md: each finding of the design review with the run that answers it and its state; the
-  second review's cases.
-- docs/failures.md: each design failure met, with its cause and fix.
+- docs/review.md: each finding of the design review, both rounds, with the run or test that answers it
+  and its state.
+- docs/failures.md: each design failure met, with its cause and fix, and the attempts at missed limits.
+- docs/plots: wake and decode at typical in range lp (wake_lp.png, from build/dlp1), the servo's loop gain
+  and wake (servo_loop.png, servo_wake.png), each made by `python3 -m ptrx.plots` from the run its title
+  names.
+- The reference thesis, "24 GHz Receiver Design", is the technique's source (quadrature FM detection
+  with a coupled-resonator phase shifter and a dual-gate mixer).

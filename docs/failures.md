@@ -538,3 +538,12 @@ Cause: fifteen runs of 20 to 25 minutes (thirteen decode runs and step_check at 
 waves of eight, and the swapped-LO fault ran the 160 ns detector at five corners after them. Fix:
 step_check is listed first, so that its two runs start in the first wave, and the fault is judged on
 cw_step, 60 ns (132 s at typ, build/cw_typ).
+
+### lna_settle over mismatch: 3 of 30 samples past 50 ns (startup, typ)
+Seen: in the CI run of the previous commit the LNA's supply current came within 5% at 41.7 to 51.6 ns
+after EN over 30 mismatch samples, 44.9 ns nominal (build/t_startup). Cause: the LNA's loop follows
+pt_bias, whose output comes within 5% only at 35 ns. Tried: the LNA's Miller capacitor 0.12 pF instead of
+0.15 pF: 40.0 to 47.9 ns (build/miller012_su30); not kept. Fix: pt_bias's start-up kick 45 fF instead of
+30 fF, which lifts the bias sooner: 37.2 to 44.3 ns over the 30 samples, 39.1 ns nominal (build/kick45_su30,
+build/kick45_su0); settle_us 0.030 to 0.041 us over the corners (build/kick45_su_*). At the slow corners the
+LNA settles in 73 to 75 ns (no row there).
