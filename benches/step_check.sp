@@ -17,30 +17,33 @@ let vbias_rc = v(xdut.xbias.ns) - v(xdut.xbias.nr)
 .include benches/servo_hold.inc
 save v(xdut.if1p) v(xdut.if1n)
 * a run that stops short (timestep too small, seen once at fast_cold) runs again at another print step
-set reruns = 0
+* each mean is printed as it is measured; benches/post/step_check.py compares them
+* (a value kept in a control variable across runs came back as garbage in CI)
 
 * h = 1 ps at reltol 1e-4, then 1e-5
 tran 50p 60n 0 1p
 let tn = time[length(time) - 1]
 if tn < 59.9e-9
-  let rr = $reruns + 1
-  set reruns = "$&rr"
+  echo "rerun: h, reltol 1e-4"
   tran 40p 60n 0 1p
 end
 .include benches/step_meas.inc
-set mh4 = "$&mk"
-set sh4 = "$&sp"
+let mkmv = 1e3 * mk
+let spmv = 1e3 * sp
+echo "mark_h4_mv = $&mkmv"
+echo "space_h4_mv = $&spmv"
 option reltol=1e-5
 tran 50p 60n 0 1p
 let tn = time[length(time) - 1]
 if tn < 59.9e-9
-  let rr = $reruns + 1
-  set reruns = "$&rr"
+  echo "rerun: h, reltol 1e-5"
   tran 40p 60n 0 1p
 end
 .include benches/step_meas.inc
-set mh5 = "$&mk"
-set sh5 = "$&sp"
+let mkmv = 1e3 * mk
+let spmv = 1e3 * sp
+echo "mark_h5_mv = $&mkmv"
+echo "space_h5_mv = $&spmv"
 
 * h/4 = 0.25 ps at reltol 1e-5, then 1e-4
 alter vselh dc = 0
@@ -48,47 +51,25 @@ alter vselq dc = 1
 tran 50p 60n 0 0.25p
 let tn = time[length(time) - 1]
 if tn < 59.9e-9
-  let rr = $reruns + 1
-  set reruns = "$&rr"
+  echo "rerun: h/4, reltol 1e-5"
   tran 40p 60n 0 0.25p
 end
 .include benches/step_meas.inc
-set mq5 = "$&mk"
-set sq5 = "$&sp"
+let mkmv = 1e3 * mk
+let spmv = 1e3 * sp
+echo "mark_q5_mv = $&mkmv"
+echo "space_q5_mv = $&spmv"
 option reltol=1e-4
 tran 50p 60n 0 0.25p
 let tn = time[length(time) - 1]
 if tn < 59.9e-9
-  let rr = $reruns + 1
-  set reruns = "$&rr"
+  echo "rerun: h/4, reltol 1e-4"
   tran 40p 60n 0 0.25p
 end
 .include benches/step_meas.inc
-set mq4 = "$&mk"
-set sq4 = "$&sp"
-
-let step_h4 = 1e3 * ($mh4 - $sh4)
-let step_h5 = 1e3 * ($mh5 - $sh5)
-let step_q4 = 1e3 * ($mq4 - $sq4)
-let step_q5 = 1e3 * ($mq5 - $sq5)
-let err4 = 100 * abs(step_h4 / step_q4 - 1)
-let err5 = 100 * abs(step_h5 / step_q5 - 1)
-let cs4 = abs(($mh4 + $sh4) - ($mq4 + $sq4)) / ($mq4 - $sq4)
-let cs5 = abs(($mh5 + $sh5) - ($mq5 + $sq5)) / ($mq5 - $sq5)
-echo "step_h_mv = $&step_h4"
-echo "step_q_mv = $&step_q4"
-echo "step_h_tol5_mv = $&step_h5"
-echo "step_q_tol5_mv = $&step_q5"
-let errw = err4
-if err5 > errw
-  let errw = err5
-end
-let csw = cs4
-if cs5 > csw
-  let csw = cs5
-end
-echo "step_err_pct = $&errw"
-echo "reruns = $reruns"
-echo "centre_shift_hs = $&csw"
+let mkmv = 1e3 * mk
+let spmv = 1e3 * sp
+echo "mark_q4_mv = $&mkmv"
+echo "space_q4_mv = $&spmv"
 .endc
 .end

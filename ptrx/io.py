@@ -39,7 +39,7 @@ def read_log_value(name):
     if not os.path.exists(path):
         raise Missing("run.log was not written")
     val = None
-    with open(path) as fh:
+    with open(path, errors="replace") as fh:
         for line in fh:
             parts = line.split("=")
             if len(parts) == 2 and parts[0].strip() == name:

@@ -59,6 +59,11 @@ def limit_text(row):
     return " ".join(parts) + (f" {row['unit']}" if "unit" in row else "")
 
 
+def corner_of(where):
+    """The corner of a values.csv 'where': 'typ', 'typ sample 7' and 'typ, sigma of 30 samples' are all typ."""
+    return where.split(",")[0].split(" sample")[0].strip()
+
+
 def table(rows, values):
     head = "| row | limit | " + " | ".join(CORNERS) + " | state |"
     lines = [head, "|" + "---|" * (len(CORNERS) + 3)]
@@ -66,13 +71,17 @@ def table(rows, values):
         got = values.get(row["name"], {})
         cells = []
         for c in CORNERS:
-            hits = [v for w, v in got.items() if w.replace(" ", "_").split("_sample")[0] == c]
+            hits = [(w, v) for w, v in got.items() if corner_of(w) == c]
             if not hits:
                 cells.append("")
             elif len(hits) == 1:
-                cells.append("none" if hits[0] is None else f"{hits[0]:.4g}")
+                w, v = hits[0]
+                stat = f" ({w.split(', ', 1)[1]})" if ", " in w else ""
+                cells.append("none" if v is None else f"{v:.4g}{stat}")
             else:
-                cells.append(f"{len(hits)} samples")
+                nums = [v for _, v in hits if v is not None]
+                span = f"{min(nums):.4g} to {max(nums):.4g}, " if nums else ""
+                cells.append(f"{span}{len(hits)} samples")
         if not got:
             state = "no figure"
         elif all(within(row, v) for v in got.values()):

@@ -104,3 +104,17 @@ def worst_signed(x):
 def least_ratio(num, den):
     """The least abs(num) / abs(den) over the points given."""
     return float(np.min(np.abs(np.asarray(num, complex)) / np.abs(np.asarray(den, complex))))
+
+
+def step_agreement(h4, h5, q4, q5):
+    """How far the CW step and its centre at the decode step h stand from those at h/4. Each argument is
+    (mark, space), the mean differential output over the end of the mark and of the space, for the step
+    (h or q = h/4) and reltol (4 for 1e-4, 5 for 1e-5) named. Returns the worse of the two tolerances of
+    100 abs(step_h / step_q - 1), in %, and of abs(centre_h - centre_q) / (step_q / 2), in half steps,
+    where step = mark - space and centre = (mark + space) / 2."""
+    err, shift = [], []
+    for (mh, sh), (mq, sq) in ((h4, q4), (h5, q5)):
+        step_h, step_q = mh - sh, mq - sq
+        err.append(100.0 * abs(step_h / step_q - 1.0))
+        shift.append(abs((mh + sh) / 2.0 - (mq + sq) / 2.0) / (step_q / 2.0))
+    return max(err), max(shift)

@@ -90,3 +90,15 @@ def test_least_ratio_of_a_known_step_up():
     rfv = np.array([0.01 + 0.002j, -0.004j])
     lopv = np.array([2.5j, 3.0]) * rfv
     assert rf.least_ratio(lopv, rfv) == pytest.approx(2.5)
+
+
+def test_step_agreement_of_known_runs():
+    """Equal runs agree exactly; a step 3 % larger at h about the same centre is 3 %; a centre moved by a
+    quarter of the step is half a half step; the worse tolerance is the one reported."""
+    q = (4.0, -4.0)
+    assert rf.step_agreement(q, q, q, q) == pytest.approx((0.0, 0.0))
+    assert rf.step_agreement((4.12, -4.12), q, q, q) == pytest.approx((3.0, 0.0))
+    assert rf.step_agreement(q, (6.0, -2.0), q, q) == pytest.approx((0.0, 0.5))
+    err, shift = rf.step_agreement((4.0, -3.6), (4.0, -4.0), q, (4.4, -4.4))
+    assert err == pytest.approx(100 * 0.8 / 8.8)         # reltol 1e-5: 8 against 8.8; 1e-4 gives 5 %
+    assert shift == pytest.approx(0.2 / 4.0)             # reltol 1e-4: centre 0.2 against a 4 mV half step

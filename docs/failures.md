@@ -512,14 +512,16 @@ h = 1 ps, where the pre-warp is 45 MHz: 0.53 % and 0.084 half step at fast_cold 
 decode runs at 2 ps decoded without error at typ and slow_hot in both ranges (build/h2_dlp, build/h2_dhg,
 build/h2_dlp_sh, build/h2_dhg_sh), in 15 minutes each, eight side by side; they are not the project's h.
 
-### step_check: a transient stopped short at fast_cold (CI)
-Seen: in the CI run of the previous commit, step_check at fast_cold gave no value: a measure read past a
-run that had stopped, and its figure came out as garbage. At 2 ps the fourth run (0.5 ps, reltol 1e-4)
-stopped at 1.8 ps with "timestep too small" in the LNA's first npn (build/h2_sc_fc); the same run
-alone, or after three runs of 3 ns, did not stop. Cause: Newton fails at one time point of one run at
-fast_cold, depending on the state the run starts from; not found further. Fix: a run that ends before
-59.9 ns runs once more at another print step, and the bench prints how many reran (reruns); a second
-stop leaves the figures without a value, which fails the rows.
+### step_check: no value at fast_cold in two CI runs
+Seen: in the CI run of ce6dd05 and again in that of 4b3a64a, step_check at fast_cold gave no value. In the
+second all four transients ran to 60 ns and ngspice printed each mean (reruns 0), yet the first value kept
+for the end (set mh4 = "$&mk") came back as garbage bytes; in the first it was the fourth. The same deck
+gave every value in two runs here (build/sc1_fc, build/sc1b_fc). Cause: a measured value kept in a control
+variable across later transients is not safe in ngspice here; other benches use such a variable only on
+the next line. Separately, at 2 ps one run stopped at 1.8 ps with "timestep too small" in the LNA's first
+npn (build/h2_sc_fc), not reproduced in shorter runs. Fix: the deck prints each mean as it is measured,
+and benches/post/step_check.py compares them (ptrx.rf.step_agreement, with a test on known runs); a run
+that ends before 59.9 ns runs once more at another print step, and the post script counts the reruns.
 
 ### step_cw at the slow corners, attempt 1: the LNA's reference in rsil (slow_hot, slow_cold)
 Seen: the CW step is 1.99 mV at slow_hot and 3.19 mV at slow_cold against 8.04 at typ and 3 at least
@@ -536,7 +538,8 @@ its gm is set by a resistor ratio and not by pt_bias's current.
 Seen: the CI run of the previous commit took 76 minutes, 60 of them in the specification's rows.
 Cause: fifteen runs of 20 to 25 minutes (thirteen decode runs and step_check at two corners) fill two
 waves of eight, and the swapped-LO fault ran the 160 ns detector at five corners after them. Fix:
-step_check is listed first, so that its two runs start in the first wave, and the fault is judged on
+step_check's rows come first among the project's rows, so that its runs queue ahead of the other
+project runs (in CI the runs started in the order of the rows, not of the benches), and the fault is judged on
 cw_step, 60 ns (132 s at typ, build/cw_typ).
 
 ### lna_settle over mismatch: 3 of 30 samples past 50 ns (startup, typ)
