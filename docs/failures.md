@@ -95,7 +95,7 @@ integrator: about 8 uA/us into srv. Fix: under way (a linear fast path that sens
 
 ### pt_core and pt_phs: the core took 0.4 us to wake (wake_if, typ)
 Seen: from enable, if1 sat at a rail until about 0.15 us and the core moved if1 by 0.1 to 0.4 V until
-0.4 us, whatever the servo did (IF helper runs build/d0, build/d1 of its copy). Causes: vlo came from a
+0.4 us, whatever the servo did (runs build/d0, build/d1 in the IF block's working copy). Causes: vlo came from a
 31 uA diode into pt_phs's 4 pF (0.45 V at 100 ns, within 3 mV of its final 1.005 V only at 400 ns); and
 rf took its bias from vrf through 20 kohm with a 300 fF DC block from a, so every move of a (the LNA's
 bias settling, the supply's IR drop) reached the gate, which the mixer's baseband gain (about 165 from
@@ -109,7 +109,7 @@ from -10.4 to -8.7 dB at typ (s11, build/c_s11).
 Seen: with the core quiet from 0.1 us, if1 - ifr was still 40 to 60 mV from 0.3 us on, and the slow
 phase never brought it back. Cause: with lim2 clipped, the fast pair's 0.9 uA tail was all that charged
 the 20 pF integrator: 2 pi fc Vclip / (A12 Rt) bounds the slew whatever the sizes, as long as the sensed
-node clips after 19 times gain. Attempts: (1) a linear if1 - ifr path in the fast phase (IF helper 2):
+node clips after 19 times gain. Attempts: (1) a linear if1 - ifr path in the fast phase (the second IF block step):
 the integrator wound up while the core was dead and if1 - ifr stayed at 250 mV (build/w2); (2) a 3 uA,
 128 kohm degenerated pair on lim2: 115 / -18 / 0 mV at 0.2 / 0.3 / 0.4 us, but phase margin 27 degrees
 (build/w3, build/sl2); (3) the fast pair on lim1 (gain 4.4 to it, not 19), 13 uA a side with 46 kohm
