@@ -33,23 +33,30 @@ def read_wrdata(name, columns):
     return out
 
 
-def read_log_value(name):
-    """A figure the deck printed as 'name = value' in run.log (the last one printed)."""
+def read_log_values(names):
+    """The figures the deck printed as 'name = value' in run.log (the last one printed of each), read in one
+    pass; raises Missing for an absent log or name, or a value that is not a number."""
     path = os.path.join(run_dir(), "run.log")
     if not os.path.exists(path):
         raise Missing("run.log was not written")
-    val = None
+    vals = {}
     with open(path, errors="replace") as fh:
         for line in fh:
             parts = line.split("=")
-            if len(parts) == 2 and parts[0].strip() == name:
+            if len(parts) == 2 and parts[0].strip() in names:
                 try:
-                    val = float(parts[1].split()[0])
+                    vals[parts[0].strip()] = float(parts[1].split()[0])
                 except (ValueError, IndexError):
-                    raise Missing(f"{name} is not a number in run.log: {line.strip()}")
-    if val is None:
-        raise Missing(f"run.log has no {name}")
-    return val
+                    raise Missing(f"{parts[0].strip()} is not a number in run.log: {line.strip()}")
+    for name in names:
+        if name not in vals:
+            raise Missing(f"run.log has no {name}")
+    return vals
+
+
+def read_log_value(name):
+    """A figure the deck printed as 'name = value' in run.log (the last one printed)."""
+    return read_log_values([name])[name]
 
 
 def emit(name, value, fmt="{:.6g}"):

@@ -16,9 +16,9 @@ from ptrx import rf  # noqa: E402
 
 
 def body():
-    runs = {}
-    for tag in ("h4", "h5", "q4", "q5"):
-        runs[tag] = (io.read_log_value(f"mark_{tag}_mv"), io.read_log_value(f"space_{tag}_mv"))
+    tags = ("h4", "h5", "q4", "q5")
+    got = io.read_log_values([f"{side}_{tag}_mv" for tag in tags for side in ("mark", "space")])
+    runs = {tag: (got[f"mark_{tag}_mv"], got[f"space_{tag}_mv"]) for tag in tags}
     io.emit("step_h_mv", runs["h4"][0] - runs["h4"][1])
     io.emit("step_q_mv", runs["q4"][0] - runs["q4"][1])
     io.emit("step_h_tol5_mv", runs["h5"][0] - runs["h5"][1])
