@@ -65,8 +65,8 @@ def corner_of(where):
 
 
 def table(rows, values):
-    head = "| row | limit | " + " | ".join(CORNERS) + " | state |"
-    lines = [head, "|" + "---|" * (len(CORNERS) + 3)]
+    head = "| row | bench.figure | limit | " + " | ".join(CORNERS) + " | state |"
+    lines = [head, "|" + "---|" * (len(CORNERS) + 4)]
     for row in rows:
         got = values.get(row["name"], {})
         cells = []
@@ -89,7 +89,7 @@ def table(rows, values):
         else:
             state = "missed"
         kind = " (stretch)" if row.get("stretch") else ""
-        lines.append(f"| {row['name']}{kind} | {limit_text(row)} | " + " | ".join(cells) + f" | {state} |")
+        lines.append(f"| {row['name']}{kind} | {row.get('figure', '')} | {limit_text(row)} | " + " | ".join(cells) + f" | {state} |")
     return "\n".join(lines)
 
 

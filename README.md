@@ -32,49 +32,50 @@ simulated on the schematic, with estimated wire loads on the nets between blocks
 
 ## Results
 
-Every row of the specification and the project's own rows, at each corner the run measured; a
-mismatch row gives its samples' span or its statistic. Rows missed stand in signoff/pending with their
+Every row of the specification and the project's own rows, with the bench and figure that make it, at
+each corner the run measured (one column a corner); a mismatch row gives its samples' span or its
+statistic. Rows missed stand in signoff/pending with their
 reasons; lna_stability is missed after five recorded attempts (docs/failures.md).
 
-| row | limit | typ | slow_hot | slow_cold | fast_cold | fast_hot | state |
-|---|---|---|---|---|---|---|---|
-| decode_lp | <= 0 bits | 0 | 0 | 0 | 0 | 0 | met |
-| decode_hg | <= 0 bits | 0 | 0 | 0 | 0 | 0 | met |
-| decode_lp_typ | <= 0 bits | 0 |  |  |  |  | met |
-| decode_hg_typ | <= 0 bits | 0 |  |  |  |  | met |
-| s11_hg | <= -8 dB | -16.92 | -24.06 | -20.19 | -12.94 | -14.2 | met |
-| s11_lp | <= -6 dB | -14.15 | -15.17 | -13.94 | -13.02 | -13.41 | met |
-| if_step | >= 1 mV | 8.212 | 2.103 | 3.295 | 23.62 | 10.42 | met |
-| offset_sigma (stretch) | (sigma of 30 samples) mV | 0.3641 (sigma of 30 samples) |  |  |  |  | met |
-| wake_lp | <= 0.7 us | 0.4074 | 0.4099 | 0.4098 | 0.4057 | 0.4061 | met |
-| wake_hg | <= 0.7 us | 0.4073 | 0.4098 | 0.4096 | 0.4057 | 0.4061 | met |
-| pdn_current | <= 2 uA |  |  |  |  | 1.049 | met |
-| power_lp | <= 6.0 mW | 5.162 |  |  |  |  | met |
-| power_hg | <= 9.6 mW | 8.249 |  |  |  |  | met |
-| lna_stability | >= 1 | 1.03 | 1.091 | 1.085 | 0.9433 | 0.9613 | missed |
-| servo_pm_fast | >= 45 deg | 62.23 | 74.01 | 70.82 | 46.11 | 61.61 | met |
-| servo_pm_slow | >= 45 deg | 85.5 | 87.17 | 86.43 | 83.06 | 85.24 | met |
-| bias_startup | <= 0.3 us | 0.03447 | 0.04002 | 0.04054 | 0.02996 | 0.02971 | met |
-| model_fit | <= 10 % |  |  |  |  |  | no figure |
-| decode_hg60 (stretch) | <= 0 bits | 0 |  |  |  |  | met |
-| lna_nf (stretch) | <= 6 dB | 3.624 | 4.698 | 3.723 | 2.82 | 3.678 | met |
-| step_check_step | <= 3 % | 0.889 |  |  | 0.5263 |  | met |
-| step_check_centre | <= 0.1 half steps | 0.07934 |  |  | 0.08397 |  | met |
-| step_typ | >= 6 mV | 8.212 |  |  |  |  | met |
-| step_cw | >= 3 mV | 8.042 | 2.006 | 3.245 | 23.41 | 10.45 | missed |
-| step_cw_typ | >= 3 mV | 8.042 |  |  |  |  | met |
-| noise_margin_lp | >= 5 sigma | 5.915 | 1.546 | 2.827 | 17.48 | 7.286 | missed |
-| noise_margin_hg | >= 5 sigma | 6.959 | 1.896 | 3.816 | 20.14 | 7.553 | missed |
-| pedestal | <= 2 steps | 0.05415 | 0.07393 | 0.1848 | 0.0986 | 0.4384 | met |
-| late_carrier_pedestal | <= 0.25 steps | 0.05415 | 0.07393 | 0.1848 | 0.0986 | 0.4384 | missed |
-| am_a | <= 2 % | 1.652 | 0.1892 | 0.2531 | 4.585 | 4.075 | missed |
-| am_lo | <= 2 % | 2.22 | 4.24 | 4.333 | 0.7012 | 2.549 | missed |
-| trim_spare_lp | >= 2 codes | 14 | 7 | 7 | 8 | 7 | met |
-| decode_late_typ | <= 0 bits | 0 |  |  |  |  | met |
-| decode_strong_typ | <= 0 bits | 0 |  |  |  |  | met |
-| wake_offset | <= 0.2 half steps | 0.1691 | 5.428 | 8.051 | 0.1959 | 0.6857 | missed |
-| lna_settle | <= 50 ns | 37.15 to 44.27, 30 samples |  |  |  |  | met |
-| balance_sigma | <= 8 (sigma of 30 samples) uA | 6.877 (sigma of 30 samples) |  |  |  |  | met |
+| row | bench.figure | limit | typ | slow_hot | slow_cold | fast_cold | fast_hot | state |
+|---|---|---|---|---|---|---|---|---|
+| decode_lp | decode_lp.errors | <= 0 bits | 0 | 0 | 0 | 0 | 0 | met |
+| decode_hg | decode_hg.errors | <= 0 bits | 0 | 0 | 0 | 0 | 0 | met |
+| decode_lp_typ | decode_lp.errors | <= 0 bits | 0 |  |  |  |  | met |
+| decode_hg_typ | decode_hg.errors | <= 0 bits | 0 |  |  |  |  | met |
+| s11_hg | s11.s11_hg_db | <= -8 dB | -16.92 | -24.06 | -20.19 | -12.94 | -14.2 | met |
+| s11_lp | s11.s11_lp_db | <= -6 dB | -14.15 | -15.17 | -13.94 | -13.02 | -13.41 | met |
+| if_step | decode_lp.step_mv | >= 1 mV | 8.212 | 2.103 | 3.295 | 23.62 | 10.42 | met |
+| offset_sigma (stretch) | offset.offset_mv | (sigma of 30 samples) mV | 0.3641 (sigma of 30 samples) |  |  |  |  | met |
+| wake_lp | decode_lp.wake_us | <= 0.7 us | 0.4074 | 0.4099 | 0.4098 | 0.4057 | 0.4061 | met |
+| wake_hg | decode_hg.wake_us | <= 0.7 us | 0.4073 | 0.4098 | 0.4096 | 0.4057 | 0.4061 | met |
+| pdn_current | pdn.idd_ua | <= 2 uA |  |  |  |  | 1.049 | met |
+| power_lp | decode_lp.power_mw | <= 6.0 mW | 5.162 |  |  |  |  | met |
+| power_hg | decode_hg.power_mw | <= 9.6 mW | 8.249 |  |  |  |  | met |
+| lna_stability | lna_stab.mu_min | >= 1 | 1.03 | 1.091 | 1.085 | 0.9433 | 0.9613 | missed |
+| servo_pm_fast | servo_loop.pm_fast_deg | >= 45 deg | 62.23 | 74.01 | 70.82 | 46.11 | 61.61 | met |
+| servo_pm_slow | servo_loop.pm_slow_deg | >= 45 deg | 85.5 | 87.17 | 86.43 | 83.06 | 85.24 | met |
+| bias_startup | startup.settle_us | <= 0.3 us | 0.03447 | 0.04002 | 0.04054 | 0.02996 | 0.02971 | met |
+| model_fit | model.err_pct | <= 10 % |  |  |  |  |  | no figure |
+| decode_hg60 (stretch) | decode_hg60.errors | <= 0 bits | 0 |  |  |  |  | met |
+| lna_nf (stretch) | lna_nf.nf_db | <= 6 dB | 3.624 | 4.698 | 3.723 | 2.82 | 3.678 | met |
+| step_check_step | step_check.step_err_pct | <= 3 % | 0.889 |  |  | 0.5263 |  | met |
+| step_check_centre | step_check.centre_shift_hs | <= 0.1 half steps | 0.07934 |  |  | 0.08397 |  | met |
+| step_typ | decode_lp.step_mv | >= 6 mV | 8.212 |  |  |  |  | met |
+| step_cw | cw_step.step_cw_mv | >= 3 mV | 8.042 | 2.006 | 3.245 | 23.41 | 10.45 | missed |
+| step_cw_typ | cw_step.step_cw_mv | >= 3 mV | 8.042 |  |  |  |  | met |
+| noise_margin_lp | decode_lp.noise_margin_sigma | >= 5 sigma | 5.915 | 1.546 | 2.827 | 17.48 | 7.286 | missed |
+| noise_margin_hg | decode_hg.noise_margin_sigma | >= 5 sigma | 6.959 | 1.896 | 3.816 | 20.14 | 7.553 | missed |
+| pedestal | detector.pedestal_steps | <= 2 steps | 0.05415 | 0.07393 | 0.1848 | 0.0986 | 0.4384 | met |
+| late_carrier_pedestal | detector.pedestal_steps | <= 0.25 steps | 0.05415 | 0.07393 | 0.1848 | 0.0986 | 0.4384 | missed |
+| am_a | detector.am_a_pct | <= 2 % | 1.652 | 0.1892 | 0.2531 | 4.585 | 4.075 | missed |
+| am_lo | detector.am_lo_pct | <= 2 % | 2.22 | 4.24 | 4.333 | 0.7012 | 2.549 | missed |
+| trim_spare_lp | decode_lp.trim_spare | >= 2 codes | 14 | 7 | 7 | 8 | 7 | met |
+| decode_late_typ | decode_late.errors | <= 0 bits | 0 |  |  |  |  | met |
+| decode_strong_typ | decode_strong.errors | <= 0 bits | 0 |  |  |  |  | met |
+| wake_offset | wake_offset.resid_040_hs | <= 0.2 half steps | 0.1691 | 5.428 | 8.051 | 0.1959 | 0.6857 | missed |
+| lna_settle | startup.lna_settle_ns | <= 50 ns | 37.15 to 44.27, 30 samples |  |  |  |  | met |
+| balance_sigma | core_balance.balance_ua | <= 8 (sigma of 30 samples) uA | 6.877 (sigma of 30 samples) |  |  |  |  | met |
 
 Figures from the CI run of commit 05b8c32 in a clean clone (.ci/run, 2026-12-23 10:01 to 10:53, SIGNOFF OPEN); generated by `python3 -m ptrx.report` from its spec/values.csv.
 
