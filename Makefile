@@ -10,7 +10,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/mpl
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: help venv typ corners wake test signoff stimulus layout extract model sweep datasheet
+.PHONY: help venv typ corners wake test signoff crossings stimulus layout extract model sweep datasheet
 
 help:
 	@echo "make typ RANGE=lp PIN=-50      decode at typical (trim search, wake, payload)"
@@ -18,6 +18,7 @@ help:
 	@echo "make wake                      wake, ready and servo-error figures, build/wake.png"
 	@echo "make test                      pytest on the measurements"
 	@echo "make signoff                   signoff run $(CONFIG)"
+	@echo "make crossings                 each block's shortest bench at the crossing corners (not in CI)"
 
 $(VENV)/.done: requirements.txt
 	/usr/bin/python3 -m venv $(VENV)
@@ -41,6 +42,12 @@ test: venv
 
 signoff: venv
 	signoff run $(CONFIG)
+
+# the crossing corners: crossings/pairedtank_crossings.toml, generated from $(CONFIG) by ptrx.crossings
+crossings: venv
+	python3 -m ptrx.crossings | cmp -s - crossings/pairedtank_crossings.toml || \
+		{ echo "crossings/pairedtank_crossings.toml is stale: python3 -m ptrx.crossings > it"; exit 2; }
+	signoff run crossings/pairedtank_crossings.toml -j 8
 
 stimulus: venv
 	python3 -m ptrx.stimulus

@@ -27,6 +27,7 @@ let step_mv = 7.75
 let sig_ua = 6.63
 let hs = step_mv / 2
 let ihalf = 3 * sig_ua / 2
+echo "hs_mv = $&hs"
 save v(if1p) v(if1n) v(fast) v(xsrv.vc) v(xsrv.vr) v(vdd_src) i(vvdd) i(vvddd) i(ven)
 * power-down: en held low for 50 ns
 alter @ven[pwl] = [ 0 0 1e-6 0 ]
@@ -57,26 +58,17 @@ let idd_ua = -iddw * 1e6
 let ien_ua = -ienw * 1e6
 echo "idd_ua = $&idd_ua"
 echo "ien_ua = $&ien_ua"
-set rpkeep = "$&rp040"
-set hskeep = "$&hs"
 set ihkeep = "$&ihalf"
 wrdata wake_p.dat ed v(fast) v(xsrv.vc) v(xsrv.vr)
-* -3 sigma
+* -3 sigma; the post script turns mV into half steps
 let imh = -1 * $ihkeep
 alter vimb dc = $&imh
 tran 50p 0.45u 0 50p
 let ed = (v(if1p) - v(if1n)) * 1e3
 meas tran e020 avg ed from=0.1975u to=0.2025u
 meas tran e040 avg ed from=0.3975u to=0.4025u
-let rm020 = e020 / $hskeep
-let rm040 = e040 / $hskeep
-echo "resid_m_020_hs = $&rm020"
-echo "resid_m_040_hs = $&rm040"
+echo "resid_m_020_mv = $&e020"
+echo "resid_m_040_mv = $&e040"
 wrdata wake_m.dat ed v(fast) v(xsrv.vc) v(xsrv.vr)
-let r040 = abs($rpkeep)
-if abs(rm040) > r040
-  let r040 = abs(rm040)
-end
-echo "resid_040_hs = $&r040"
 .endc
 .end
