@@ -64,7 +64,7 @@ XRX vdd cx vss rhigh w=0.5u l=7.35u b=0                       ; 20 kohm: cx near
 XCD pd pd sd vdd sg13_lv_pmos w=16u l=0.5u ng=4               ; 16 uA, near weak inversion: pd set by XSD
 XSD vdd sd vss rhigh w=0.5u l=4.4u b=0                           ; 12 kohm: pd swings 0.2 V beyond pg's level, so pg slews in the fast phase
 XRG pd pg vss rhigh w=0.5u l=1470u b=0                         ; 4 Mohm
-XCG pg vdd cap_cmim w=25.8u l=25.8u                           ; 1 pF, with the loads' 0.6 pF: 25 kHz
+XCG pg pb cap_cmim w=25.8u l=25.8u                            ; 1 pF, with the loads' 0.6 pF: 25 kHz; on pb, whose fall at wake kicks pg 0.5 V down
 XBG pd fast pg vss sg13_lv_nmos w=0.5u l=2u                    ; bypass, 40 kohm: loop 24 MHz, 39 deg while fast
 
 * power-down

@@ -2,16 +2,21 @@
 
 * enable and bias
 * every divider returns to ve, which floats with en low: lim sits at vdd then, and nothing flows from it
-XEN ve en vss vss sg13_lv_nmos w=4u l=0.13u                     ; 150 ohm, 20 uA: 3 mV
+XEN ve en vss vss sg13_lv_nmos w=8u l=0.13u                     ; 75 ohm, 45 uA: 3 mV
 XD0 ib ib vss vss sg13_lv_nmos w=8u l=1u                        ; 10 uA diode, W/L 8
 
 * references
-XRV1 vdd vr vss rppd w=1u l=211u b=0                            ; 55 kohm
-XRV2 vr ve vss rppd w=1u l=250u b=0                             ; 65 kohm: vr at 0.54 vdd, 30 kohm seen from vr
-XCR vr vss cap_cmim w=26u l=26u                                 ; 1 pF
+* vr is a diode's gate: it tracks the output pair's vgs, so the tail keeps 0.14 V at 3 sigma at slow_cold
+* (0.07 V from 0.54 vdd), and the fast pair's current through xci moves it 5 kohm's worth, not 30
+XRV1 vdd vr vss rppd w=1u l=85u b=0                             ; 22 kohm: 24 uA at typ, 17 uA at slow_cold
+XRD vr vr ve vss sg13_lv_nmos w=0.5u l=0.5u                     ; W/L 1, L of xop: vr 0.68 to 0.70 V over the corners
+XCR vr vss cap_cmim w=36u l=36u                                 ; 2 pF, as xci
 * vq sets the fast pair's gates apart from vr, which the integrator's current moves
 XRQ1 vdd vq vss rppd w=0.5u l=673u b=0                          ; 350 kohm
-XRQ2 vq ve vss rppd w=0.5u l=288u b=0                           ; 150 kohm: vq at 0.3 vdd
+XRQ2 vq ve vss rppd w=0.5u l=288u b=0                           ; 150 kohm: vq at 0.44 vdd, with lim1's feed
+* in the slow phase fs is up and xqd grounds vq: the fast pair's gates fall to a quarter of lim1, under vc
+* at 3 sigma, where at 0.44 vdd xf2 leaked 2 nA into vc from fs (slow_cold), as large as the slow tail
+XQD vq fs ve vss sg13_lv_nmos w=0.5u l=0.5u                     ; on only once xtf has let go
 
 * output pair: 50 uA steered between srvp and srvn
 XT0 to ib vss vss sg13_lv_nmos w=40u l=1u ng=4                 ; 50 uA
@@ -44,11 +49,13 @@ XKF fast tb cap_cmim w=16u l=16u                                ; 0.38 pF: fast'
 XKE ve tb cap_cmim w=17.5u l=17.5u                              ; 0.46 pF: ve's fall at wake outweighs fast's rise
 XCB tb vss cap_cmim w=5.8u l=5.8u                               ; 50 fF: tb recovers in 0.45 us
 
-* fast pair on lim1, a quarter of it over vq: its gates stay 0.1 V below vc at 3 sigma in the slow phase
+* fast pair on lim1, a quarter of it over vq
 XA1P lim1p s1p vss rppd w=0.5u l=384u b=0                       ; 200 kohm
-XB1P s1p vq vss rppd w=0.5u l=128u b=0                          ; 67 kohm: 50 kohm at the gate, 100 MHz
+XB1P s1p vq vss rppd w=0.5u l=128u b=0                          ; 67 kohm: 50 kohm at the gate
+XZ1P lim1p s1p cap_cmim w=2.2u l=2.2u                           ; 8 fF across xa1p, a third of the gate's: the divider stays flat past 100 MHz
 XA1N lim1n s1n vss rppd w=0.5u l=384u b=0
 XB1N s1n vq vss rppd w=0.5u l=128u b=0
+XZ1N lim1n s1n cap_cmim w=2.2u l=2.2u
 XF1 gf s1p f1 vss sg13_lv_nmos w=4u l=1u                        ; 7 uA a side at typ
 XF2 vc s1n f2 vss sg13_lv_nmos w=4u l=1u
 XRF1 f1 fs vss rppd w=0.5u l=23u b=0                            ; 12 kohm: linear over most of lim1's swing

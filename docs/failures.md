@@ -550,3 +550,49 @@ pt_bias, whose output comes within 5% only at 35 ns. Tried: the LNA's Miller cap
 30 fF, which lifts the bias sooner: 37.2 to 44.3 ns over the 30 samples, 39.1 ns nominal (build/kick45_su30,
 build/kick45_su0); settle_us 0.030 to 0.041 us over the corners (build/kick45_su_*). At the slow corners the
 LNA settles in 73 to 75 ns (no row there).
+
+## pt_servo and pt_core: the wake at the slow corners
+
+The row wake_offset (resid_040_hs at most 0.2 half step at every corner) stood at 0.169 typ, 5.43 slow_hot,
+8.05 slow_cold, 0.196 fast_cold and 0.686 fast_hot in CI. Runs named below are in the if3 worktree's build/;
+op1 to op6 are operating points of the IF path at several corners in one ngspice run (build/x/op*).
+
+### What held the slow corners (CI cells, slow_hot and slow_cold)
+Seen: at slow_hot the loads' gate pg slewed from vdd to 0.33 V until 0.19 us through the 40 kohm bypass,
+which saturates near 8 uA, and srv sat at 0.1 to 0.3 V meanwhile, so if1 carried no error (build/d1). After
+the fast phase the error crossed zero and stayed at +21 mV (slow_hot) and +31 mV (slow_cold) at 0.40 us
+(build/d1, build/d2). Cause: the fast pair's current returns through xci into vr, and with 30 kohm behind
+vr it pulled vr 0.17 V down at slow_cold; the output pair's tail, which at 3 sigma keeps only 0.07 V even
+at rest (op1), went into triode, so the fast loop set a state 60 mV too large and the slow loop, at 3 nA,
+could not take it back in time.
+
+### Attempt 1: pg kicked by pb, and vr at 7.5 kohm
+Tried: xcg's bottom plate on pb instead of vdd (pb falls 0.5 V at wake and takes pg most of the way with
+it), and vr from a 7.5 kohm divider with 2 pF (40 uA). Figures (build/a1_*): resid_040_hs 0.180 slow_hot,
+2.20 slow_cold, 0.281 fast_hot; pm_fast_deg 60.1 typ, 72.3 slow_hot, 68.7 slow_cold, 44.0 fast_cold,
+59.5 fast_hot; pm_slow_deg 83.1 to 87.2. Cause of the misses: at slow_cold the bias filters vrf and vlo
+now set the wake (valid error from 0.12 us, build/d3), and vr still fell 50 mV at the end of the fast
+phase, enough to starve the tail again; at fast_hot the residual was a dc one, xf2 leaking 2.3 nA into vc
+from fs at 3 sigma (its gate above vc, op2; 2.2 nA at slow_cold), against a slow tail of 3 to 10 nA. The
+fast-phase margin fell at fast_cold through the servo's vr, not pt_core's change (build/p1: 43.98 with
+pt_core put back). Kept: pt_core's xcg on pb. Put back: the divider (replaced in attempt 2).
+
+### Attempt 2: vr from a diode, xf2 cut off in the slow phase, the fast divider compensated
+Tried: vr at a diode's gate (W/L 1, L of the output pair) fed by 22 kohm, 24 uA at typ: vr 0.68 to
+0.70 V over the corners, the tail at 3 sigma 0.14 V at slow_cold (0.07 before) and still 0.13 V of vds on
+the output pair at fast_cold (op3, op4); xqd, gated by fs, grounds vq once the fast tail has let go, so
+the fast pair's gates fall under vc and xf2 leaks pA (op4); 8 fF across each 200 kohm of the fast pair's
+input divider. Two transistors (pt_servo 20). Figures: resid_040_hs 0.158 typ (build/f_wake_offset_typ),
+0.189 slow_hot, 0.054 slow_cold (build/a2_wake_offset_*), 0.206 fast_cold (build/f_wake_offset_fast_cold),
+0.269 fast_hot; pm_fast_deg 62.7 typ, 75.0 slow_hot, 71.0 slow_cold, 45.95 fast_cold, 60.9 fast_hot;
+pm_slow_deg 83.2 to 87.1; fc_slow_khz 104 to 513, as in CI (build/a2_servo_loop_*). Kept.
+
+### Open: the fast corners' residual after the boost (wake_offset, fast_cold and fast_hot)
+Seen: at 0.40 us both signs sit negative, -0.80 and -0.69 mV at fast_cold, -1.04 and -0.50 mV at fast_hot,
+while the slow null at rest is -0.27 and +0.01 mV (fast_cold) and -0.56 and -0.10 mV (fast_hot, op4). A
+1.5 us run at fast_cold (build/d5) shows the error going back to -0.28 mV with the slow loop's 0.35 us, so
+the state is left about 0.4 mV off as the boost fades (0.28 to 0.36 us), most likely by the fast mirror's
+gate rising to vdd through xpu and coupling into vc. The null at rest also moves with vdd, +0.35 mV at
+1.08 V and -0.1 to -0.3 mV at 1.32 V (op4): the slow pair's drains differ by gs - vc, which follows vdd,
+while xs2's 20 % compensates a fixed 0.35 V. Next: a boost that outlasts the fast mirror's release, and a
+slow pair of longer L against dibl.
