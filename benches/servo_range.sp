@@ -21,13 +21,29 @@ Vfast fast 0 dc 0
 Crxd RXD VSSD 50f
 .control
 set num_threads=1
-* half step: the typical step at if1 (7.75 mV, as wake_offset); 5 sigma of balance_sigma (6.88 uA, CI run of 05b8c32)
+* half step: the typical step at if1 (7.75 mV, as wake_offset)
 let hs = 7.75 / 2
-let ihalf = 5 * 6.88e-6 / 2
 op
 let vsup = v(vdd_src)
 let vbias_rc = v(xbias.ns) - v(xbias.nr)
 .include benches/bias_check.inc
+* the balance's sigma at this corner in uA (core_balance, 30 samples, build/cb_*30), keyed by the corner's
+* nominal bias current; a crossing corner takes the largest, fast_cold's
+let sig = 8.33
+if abs(inom - 9.60) < 0.005
+  let sig = 6.88
+end
+if abs(inom - 9.71) < 0.005
+  let sig = 5.42
+end
+if abs(inom - 6.55) < 0.005
+  let sig = 5.53
+end
+if abs(inom - 14.09) < 0.005
+  let sig = 7.54
+end
+echo "sigma_ua = $&sig"
+let ihalf = 5 * sig * 1e-6 / 2
 let isrv0 = 1e6 * (i(vmn) - i(vmp))
 echo "servo_nominal_ua = $&isrv0"
 alter iip dc = $&ihalf
@@ -37,7 +53,8 @@ let rp = abs(v(if1p) - v(if1n)) * 1e3 / hs
 let isrvp = 1e6 * (i(vmn) - i(vmp))
 echo "servo_plus_ua = $&isrvp"
 echo "range_p_hs = $&rp"
-let imh = -1 * ihalf
+* the + injection read back from the source: op vectors of the first plot are gone here
+let imh = -1 * @iip[dc]
 alter iip dc = $&imh
 alter iin dc = $&imh
 op

@@ -4,12 +4,12 @@
 
 The specification's five corners pair the MOS corner with the passives' and the supply it is worst
 with. The crossings pair them the other way (ss with bcs resistors, capacitors and npn; ff with wcs;
-ff at 1.08 V; sf and fs), and run one short bench a block. The benches, the cells and [spice] are read
-from signoff/pairedtank.toml, the rows from it and from the locked limits it includes: every row whose
-figure one of these benches prints, with its limit as written there. A row held to fewer corners or to
-mismatch samples there is run here once a crossing corner, nominal. The plan's block budgets that no
-row of the specification gates (the limiter's gain, bandwidth and edges; the trim's centring and spare
-codes) are added as rows of their own, so that the crossings judge them too.
+ff at 1.08 V; sf and fs), and run one short bench a block, and servo_range. The benches, the cells and
+[spice] are read from signoff/pairedtank.toml, the rows from it and from the locked limits it includes:
+every row whose figure one of these benches prints, with its limit as written there. A row held to fewer
+corners there is run here at every crossing corner; a mismatch row is left out (lna_settle_nominal is
+its nominal twin). The plan's block budgets that no row of the specification gates (the limiter's gain,
+bandwidth and edges; the trim's centring and spare codes) are added as rows of their own.
 CI never runs this configuration (it lies outside signoff/); `make crossings` does.
 """
 import sys
@@ -97,7 +97,7 @@ def render(config=CONFIG):
     for name in BENCHES:
         out += table("[[bench]]", benches[name].items())
     for row in rows_of(cfg) + BUDGETS:
-        if row["figure"].split(".")[0] in BENCHES:
+        if row["figure"].split(".")[0] in BENCHES and "samples" not in row:
             out += table("[[spec]]", [(k, row.get(k)) for k in ROW_KEYS])
     return "\n".join(out).rstrip("\n") + "\n"
 
