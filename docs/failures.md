@@ -596,3 +596,35 @@ gate rising to vdd through xpu and coupling into vc. The null at rest also moves
 1.08 V and -0.1 to -0.3 mV at 1.32 V (op4): the slow pair's drains differ by gs - vc, which follows vdd,
 while xs2's 20 % compensates a fixed 0.35 V. Next: a boost that outlasts the fast mirror's release, and a
 slow pair of longer L against dibl.
+
+## The crossings and the servo's range: failures met
+
+### The bias check stopped every bench at the crossing corners (crossings, first run)
+Seen: in the first run of the crossings configuration every bench with an operating point check ended in
+"bias current 8.27 uA is outside +-10% of 6.55 uA" at ss_cold_bcs, and likewise at the other crossing
+corners (build/crossings1.log). Cause: benches/bias_check.inc knew the core current of the five locked
+corners only, keyed by supply and temperature, and ss with bcs resistors draws 26 % more than ss with wcs
+at the same supply and temperature. Fix: the check is keyed by supply, temperature and the rppd corner
+(rsh_c), with the nominals from startup's icore_ua at the crossing corners; where two MOS corners share a
+key their figures lie within 4 % of the mean.
+
+### The LNA settled in 73 to 86 ns at the slow MOS corners (crossings, startup)
+Seen: lna_settle_ns 85.7 at ss_cold_bcs, 84.4 at ss_hot_bcs, 64.3 at sf_cold_low, 57.6 at ff_hot_low,
+50.8 at fs_cold_low (crossings run 2, build/signoff/pairedtank_crossings); at the locked corners 74.6 at
+slow_hot and 73.1 at slow_cold (build/su_slow), where no row looked (lna_settle is a mismatch row at typ).
+Cause: the LNA's bias loop slews on pt_bias's current, which is 30 % low at 1.08 V and -20 C, and its
+Miller capacitor is sized at typ. Fix so far: the row lna_settle_nominal holds the nominal start-up to
+50 ns at every corner; it stands pending at the slow corners (see the attempts below, if any).
+
+### The servo could not cover 5 sigma of the balance one way (servo_range, every corner)
+Seen: with 5 sigma of the balance (6.88 uA, the typical sigma) added so that the servo must sink more
+from srvp, the servo gave 23.1 uA of the 34.4 needed at typ, 15.6 at slow_hot, 19.0 at slow_cold, and the
+residual stood at 18.8, 31.8 and 28.7 half steps (build/sr_c); the other way it gave the full 34.3 uA.
+wake_offset's 3 sigma (20.6 uA) lay beyond it at slow_hot. Cause: vr sat at 0.54 vdd, and vc could not
+fall below the slow pair's tail node plus its saturation (0.50 V against vr 0.65 V at typ, build/sr2), so
+the output pair never fully steered that way. Fix: the servo's vr from a diode (the wake attempt 2 above)
+lifts it to 0.68 to 0.70 V at every corner: 34.35 uA at typ (build/sr_m1). With each corner's own sigma
+(core_balance, 30 samples: 6.88 typ, 5.42 slow_hot, 5.53 slow_cold, 8.33 fast_cold, 7.54 fast_hot,
+build/cb_*30) the residual is at most 0.21 half step (build/sr_m2), which the rows servo_range_p and
+servo_range_m now judge. The balance's sigma at fast_cold, 8.33 uA, is over the plan's 8 uA, which the
+row balance_sigma judges at typ only.
