@@ -1,25 +1,25 @@
 .subckt pt_lna vdd vss vssa rfin a en range ib
 
-* reference: ib, its copy and XA's current all return through RREF
-XD0 ib ib vref vss sg13_lv_nmos w=2u l=1u ng=1            ; ib diode, 10 uA; source on vref
-XN1 pd ib vref vss sg13_lv_nmos w=2u l=1u ng=1            ; 1:1 copy into the PMOS diode
+* reference: the emitter sense e3 held at a difference of two Vbe, so gm = Ic / VT holds over temperature
+* ib only biases the loop: e3 = VT ln(K IA / IB) takes the ratios, not ib's value
+XD0 ib ib vss vss sg13_lv_nmos w=2u l=1u ng=1             ; ib diode, 10 uA
+XN1 pd ib vss vss sg13_lv_nmos w=2u l=1u ng=1             ; 1:1 copy into the PMOS diode
 XP0 pd pd vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2           ; PMOS diode, 10 uA
-XPH hx pd vdd vdd sg13_lv_pmos w=12u l=0.5u ng=6          ; 30 uA more into RREF in hg: vref doubles
-XSH hx range vref vss sg13_lv_nmos w=1u l=0.13u ng=1      ; hg switch
-XRR vref vss vss rppd w=1u l=4.68u b=0                    ; RREF 1.26 kohm: 30 uA gives 38 mV
 
-* error amplifier: common gate, the emitter sense e3 against vref
-* no tail and no pair whose gates sit at vss, so nothing conducts from ao when en is low
-XPA ga pd vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2           ; 10 uA
-XPB ao pd vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2           ; 10 uA, the output's load
-XA ga ga vref vss sg13_lv_nmos w=4u l=1u ng=2             ; diode on vref
-XB ao ga e3 vss sg13_lv_nmos w=4u l=1u ng=2               ; source on e3: e3 below vref pulls ao down
+* error amplifier: common base, the emitter sense e3 against QA's Vbe
+* no tail and no pair whose bases sit at vss, so nothing conducts from ao when en is low
+XPA ga pd vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2           ; IA 10 uA
+XPB ao pd vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1           ; IB 5 uA, the output's load; IA / IB 2 from unit fingers
+XQA ga ga vss vss npn13G2 Nx=1                            ; diode at IA
+XQB1 ao ga e3 vss npn13G2 Nx=2                            ; emitter on e3: e3 = VT ln(2 * 2) = 36 mV lp
+XQB2 ao ga eb2 vss npn13G2 Nx=6                           ; joins XQB1 in hg: VT ln(8 * 2), twice lp's
+XSH eb2 range e3 vss sg13_lv_nmos w=10u l=0.13u ng=2      ; hg switch at e3's level; 100 ohm keeps its drop under 1 mV
 
 * class-AB output stage on the base line
-XNO vbd ao vss vss sg13_lv_nmos w=24u l=1u ng=12          ; 90 uA quiescent; with XPO, ao sits near ga (offset 1.5 mV typ)
+XNO vbd ao vss vss sg13_lv_nmos w=24u l=1u ng=12          ; 90 uA quiescent
 XPO vbd ao vdd vdd sg13_lv_pmos w=12u l=1u ng=6           ; 0.5 mA pull-up when ao falls; slow_hot hg needs its size
 XRZ vbd vz vss rppd w=0.5u l=42.3u b=0                    ; 22 kohm zero: settles without ringing
-XCC vz ao cap_cmim w=9.95u l=9.95u                        ; 0.15 pF Miller: 30 ns to 5 % at typ, over pt_bias's 3x overshoot
+XCC vz ao cap_cmim w=9.95u l=9.95u                        ; 0.15 pF Miller: 42 ns to 5 % at typ, over pt_bias's 3x overshoot
 XCVB vbd vss cap_cmim w=14.09u l=14.09u                   ; 0.3 pF: the loop's output node
 * vb is the base line on VSSA; RISO keeps the VSS bounce of the output stage's drains off it
 XRIS vbd vb vss rppd w=0.5u l=1.69u b=0                   ; 1 kohm: 0.3 ns with XCVA, 4 mV at the base currents
@@ -29,7 +29,7 @@ XCVA vb vssa cap_cmim w=14.09u l=14.09u                   ; 0.3 pF: base line qu
 * a 5 ns pulse from en holds ao low, so XPO charges the base line before the loop has its reference
 XCSU en gsu cap_cmim w=8.11u l=8.11u                      ; 0.1 pF
 XRSU gsu vss vss rhigh w=0.5u l=15.3u b=0                 ; 50 kohm: released within 10 ns of en
-XSU ao gsu vss vss sg13_lv_nmos w=1u l=0.13u ng=1         ; beats XPB's 10 uA while gsu is high
+XSU ao gsu vss vss sg13_lv_nmos w=1u l=0.13u ng=1         ; beats XPB's 5 uA while gsu is high
 
 * power-down
 XCA ao en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1        ; en low: ao to vdd, so XNO holds the base line at vss
@@ -47,11 +47,11 @@ RLSH rshl vssa 20.11                                      ; Q 15
 
 * stage 1: common emitter on VSSA, resistive load
 XRBM vb b vss rppd w=0.5u l=4.23u b=0                     ; 2.2 kohm base feed
-XQ1 c1 b e vssa npn13G2 Nx=3                              ; Nx 3 at 1.5 mA: 33 mS at 24 GHz, Cmu 5 fF
+XQ1 c1 b e vssa npn13G2 Nx=3                              ; Nx 3 at 1.7 mA, Cmu 5 fF
 LE e e2 5p                                                ; Le 5 pH; the bench's 50 pH on VSSA does most of the degeneration
 RLE e2 e3 0.0503                                          ; Q 15
 XCE e3 vssa cap_cmim w=44.67u l=44.67u                    ; 3 pF RF bypass of REM
-XREM e3 vssa vss rppd w=20u l=1.65u b=0                   ; REM 25 ohm: 38 mV sets 1.5 mA lp, 3.0 mA hg
+XREM e3 vssa vss rppd w=14u l=0.86u b=0                   ; REM 21 ohm: 36 mV sets 1.7 mA lp, 3.4 mA hg; a quarter is head, with no corner
 XRC1 t1 c1 vss rppd w=4u l=1.27u b=0                      ; 100 ohm: resistive, so Cmu sees no inductive load; gain 3
 
 * stage 2: common emitter on VSS, tank1 its load

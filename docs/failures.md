@@ -550,3 +550,37 @@ pt_bias, whose output comes within 5% only at 35 ns. Tried: the LNA's Miller cap
 30 fF, which lifts the bias sooner: 37.2 to 44.3 ns over the 30 samples, 39.1 ns nominal (build/kick45_su30,
 build/kick45_su0); settle_us 0.030 to 0.041 us over the corners (build/kick45_su_*). At the slow corners the
 LNA settles in 73 to 75 ns (no row there).
+
+## pt_bias and pt_lna: the step at the slow corners
+
+Attempt 1 (RREF in rsil) is recorded above under "step_cw at the slow corners, attempt 1". Runs named
+build/a2_* and build/f_* are signoff sim runs on this branch; build/*_op* runs are a local copy of s11 that also
+prints the LNA's bias nodes.
+
+### step_cw at the slow corners, attempt 2: the LNA's current from a difference of two Vbe (kept)
+Seen first: the bias loop held the emitter sense e3 at 3 ib times RREF, so the collector current followed
+pt_bias (6.55 uA at slow_cold against 9.60), and the common-gate amplifier's low gain (about 25) left an offset
+from the class-AB stage's level: e3 37.1 mV against 41.1 mV of reference at slow_hot, 38.4 against 39.5 mV at typ
+(build/b0_op, build/b0_opt). With REM's resistor corner, Ic1 was 1.35 mA at slow_hot and 0.96 mA at slow_cold
+against 1.53 mA at typ. Tried: the amplifier's MOS pair replaced by npn13G2, a diode XQA (Nx 1, 10 uA) and a common
+base XQB1 (Nx 2, 5 uA) whose emitter is e3, so that the loop holds e3 at VT ln 4 (36 mV at typ), and a second
+common base XQB2 (Nx 6) switched onto e3 in hg for VT ln 16. RREF and the hg mirror went, so the count stays 16
+(5 npn13G2); REM 21 ohm, a quarter of it head resistance, which has no corner. e3 came out at 35.8, 43.0, 29.2,
+29.9 and 43.7 mV at typ, slow_hot, slow_cold, fast_cold and fast_hot (1.34 to 1.42 VT), so the current no longer
+follows pt_bias. Figures (lp unless named):
+
+| corner | Ic1 lp / hg, mA | gain to a lp, dB | step_cw, mV | mu_min |
+|---|---|---|---|---|
+| typ | 1.70 / 3.44 (CI 1.53 / 3.06) | 32.2 (31.7) | 8.91 (8.04), build/f_cwt | 1.028 (1.030), build/f_stt |
+| slow_hot | 1.90 / 3.74 (1.35 / 2.69) | 29.8 (27.5) | 3.41 (2.01), build/a2_cwsh; 3.39 at reltol 1e-5, build/f_cw5sh | 1.061 (1.091), build/f_stsh |
+| slow_cold | 1.28 / 2.63 (0.96 / 1.95) | 29.9 (28.0) | 5.08 (3.24), build/a2_cwsc | 1.069 (1.085), build/f_stsc |
+| fast_cold | 1.53 / 3.10 (1.71 / 3.43) | 34.2 (35.4) | not run | 0.977 (0.943), build/a2_stfc |
+| fast_hot | 2.26 / 4.54 (2.30 / 4.57) | 33.9 (34.4) | 9.31 (10.45), build/f_cwfh | 0.980 (0.961), build/a2_stfh |
+
+Currents and gains are from build/a2_opt, a2_opsh, a2_opsc, f_opfc and f_opfh. At typ: s11 -14.96 dB lp and
+-16.58 dB hg (build/f_s11t); supply current 4.50 mA lp and 7.27 mA hg at the operating point, 0.20 and 0.40 mA
+above CI's, so about 5.40 and 8.72 mW; settle_us 0.034 and lna_settle_ns 41.9 against 39.1 (build/f_sut, no
+mismatch samples); idd_ua 1.00 at fast_hot (build/f_pdnfh), and 8279 uA with XCA removed, so the power-down fault
+is still caught (build/flt_pdnfh). Kept. Open: in hg at slow_hot the loop is near its headroom (vbd 1.02 V on
+1.08 V, ao 0.18 V, XQB in soft saturation, stage 1's collector at 0.57 V, build/a2_opsh), where e3 is 1.7%
+under twice lp's; hg's gain there rose only 0.6 dB for 39% more current.
