@@ -8,28 +8,28 @@ XP0 pd pd vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2           ; PMOS diode, 10 uA
 
 * error amplifier: common base, the emitter sense e3 against QA's Vbe
 * no tail and no pair whose bases sit at vss, so nothing conducts from ao when en is low
-XPA ga pd vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2           ; IA 10 uA
-XPB ao pd vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1           ; IB 5 uA, the output's load; IA / IB 2 from unit fingers
+XPA ga pd vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4           ; IA 20 uA
+XPB ao pd vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2           ; IB 10 uA, ao's pull-up: 5 uA settled 7 ns later at slow_hot; IA / IB 2 from unit fingers
 XQA ga ga vss vss npn13G2 Nx=1                            ; diode at IA
 XQB1 ao ga e3 vss npn13G2 Nx=2                            ; emitter on e3: e3 = VT ln(2 * 2) = 36 mV lp
 XQB2 ao ga eb2 vss npn13G2 Nx=6                           ; joins XQB1 in hg: VT ln(8 * 2), twice lp's
 XSH eb2 range e3 vss sg13_lv_nmos w=10u l=0.13u ng=2      ; hg switch at e3's level; 100 ohm keeps its drop under 1 mV
 
 * class-AB output stage on the base line
-XNO vbd ao vss vss sg13_lv_nmos w=24u l=1u ng=12          ; 90 uA quiescent
-XPO vbd ao vdd vdd sg13_lv_pmos w=12u l=1u ng=6           ; 0.5 mA pull-up when ao falls; slow_hot hg needs its size
+XNO vbd ao vss vss sg13_lv_nmos w=12u l=0.5u ng=6          ; W/L 24 as at L 1 um; L 0.5 um: a quarter of the gate load on ao
+XPO vbd ao vdd vdd sg13_lv_pmos w=6u l=0.5u ng=3           ; W/L 12: 0.5 mA pull-up when ao falls; slow_hot hg needs it
 XRZ vbd vz vss rppd w=0.5u l=42.3u b=0                    ; 22 kohm zero: settles without ringing
-XCC vz ao cap_cmim w=9.95u l=9.95u                        ; 0.15 pF Miller: 42 ns to 5 % at typ, over pt_bias's 3x overshoot
+XCC vz ao cap_cmim w=8.11u l=8.11u                        ; 0.1 pF Miller: 0.15 pF settled 7 to 10 ns later at the slow corners
 XCVB vbd vss cap_cmim w=14.09u l=14.09u                   ; 0.3 pF: the loop's output node
 * vb is the base line on VSSA; RISO keeps the VSS bounce of the output stage's drains off it
 XRIS vbd vb vss rppd w=0.5u l=1.69u b=0                   ; 1 kohm: 0.3 ns with XCVA, 4 mV at the base currents
 XCVA vb vssa cap_cmim w=14.09u l=14.09u                   ; 0.3 pF: base line quiet at RF
 
 * start-up
-* a 5 ns pulse from en holds ao low, so XPO charges the base line before the loop has its reference
+* a 9 ns pulse from en holds ao low, so XPO charges the base line before the loop has its reference
 XCSU en gsu cap_cmim w=8.11u l=8.11u                      ; 0.1 pF
-XRSU gsu vss vss rhigh w=0.5u l=15.3u b=0                 ; 50 kohm: released within 10 ns of en
-XSU ao gsu vss vss sg13_lv_nmos w=1u l=0.13u ng=1         ; beats XPB's 5 uA while gsu is high
+XRSU gsu vss vss rhigh w=0.5u l=30.6u b=0                 ; 90 kohm, 9 ns: 50 kohm let go before ib rose at the slow corners
+XSU ao gsu vss vss sg13_lv_nmos w=1u l=0.13u ng=1         ; beats XPB's 10 uA while gsu is high
 
 * power-down
 XCA ao en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1        ; en low: ao to vdd, so XNO holds the base line at vss

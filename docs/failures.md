@@ -662,3 +662,45 @@ mismatch samples); idd_ua 1.00 at fast_hot (build/f_pdnfh), and 8279 uA with XCA
 is still caught (build/flt_pdnfh). Kept. Open: in hg at slow_hot the loop is near its headroom (vbd 1.02 V on
 1.08 V, ao 0.18 V, XQB in soft saturation, stage 1's collector at 0.57 V, build/a2_opsh), where e3 is 1.7%
 under twice lp's; hg's gain there rose only 0.6 dB for 39% more current.
+
+## pt_lna: the start-up at the slow corners
+
+Runs named build/p* are a dev copy of startup's case C (pt_bias and pt_lna from EN, gear, same timing
+and the same 5 % measure) with several variants of the cells side by side in one deck; build/r1_* are
+signoff sim runs of the committed cells and benches. All are in the rf3 worktree.
+
+### lna_settle_nominal, attempt 1: the loop waited on the gate charge of its output stage (slow_hot, slow_cold)
+Seen: lna_settle_ns 67.8 at slow_hot and 62.4 at slow_cold against 50 (main's build/su_m2; 67.8 and 62.5
+in build/p1_sh and build/p1_sc). The LNA drew no current for the first 35 ns: the start-up pulse took ao
+only to 0.55 V (slow_hot) while XNO, 24 um by 1 um, held the base line at vss, and let go at 5 ns,
+before pt_bias's current rose (ib 5 uA at 10 ns, ga up at 14 ns). The loop then slewed ao from 0.64 V to
+0.18 V in 20 ns and back up to its 0.33 V, pulled up by IB (5 uA) alone, into about 0.6 pF, most of it the
+gates of XNO and XPO (36 um2 at L 1 um) rather than the 0.15 pF Miller capacitor. Cause: ao's own
+capacitance and its 5 uA pull-up, and a pulse timed at typ. Tried, in build/p2_* to build/p4 (slow_hot /
+slow_cold, ns): the output stage at L 0.5 um with W/L kept, 55.5 / 51.2; with the pulse at 90 kohm as
+well, 46.9 / 42.9, and with XCC 0.1 pF, 37.5 / 29.2; XCC 0.1 pF or the longer pulse alone, 69.6 / 77.5
+and 57.5 / 50.9; pt_bias's kick at 60 fF, 64.9 / 58.9, not kept. With the pulse at 60 kohm the slow
+corners came back to 47.7 / 53.1, so IA and IB were doubled as well (ratio, and so e3, unchanged): 30.7 /
+23.7, and 37.3 / 38.6 with the 60 kohm pulse. Fix: XPA 20 uA and XPB 10 uA, XNO 12 um by 0.5 um and
+XPO 6 um by 0.5 um, XCC 0.1 pF, XRSU 90 kohm (9 ns); pt_bias unchanged. Figures: lna_settle_ns 30.8
+slow_hot (build/r1_sush), 23.8 slow_cold, 19.9 fast_cold, 18.3 fast_hot (build/r1_su_*), 17.7 typ and
+17.3 to 18.5 ns over the 30 samples (build/r1_su30); settle_us 0.0295 to 0.0404 us over the corners.
+Kept: step_cw 3.418 mV slow_hot (build/r1_cwsh) and 8.972 mV typ (build/r1_cwt); s11 -14.91 dB lp and
+-16.48 dB hg, Ic1 1.703 / 3.435 mA, supply 4.523 / 7.290 mA, 0.022 and 0.015 mA above attempt 2
+(build/r1_s11t); idd_ua 0.947 at fast_hot (build/r1_pdnfh).
+
+### lna_stab moved by 0.002 at most with attempt 1 (open)
+Seen: mu_min 1.0296 typ, 1.0610 slow_hot, 1.0681 slow_cold, 0.9776 fast_cold, 0.9787 fast_hot (build/r1_st_*),
+against 1.0281, 1.0612, 1.0688, 0.9769 and 0.9801 before (build/f_stt, f_stsh, f_stsc, a2_stfc, a2_stfh): lower
+by 0.0007 at slow_cold and 0.0015 at fast_hot, each in hg near 40 GHz. Cause: not shown; the bias loop is
+behind 1 kohm and 0.3 pF to VSSA at those frequencies, so most likely the small shift of hg's collector
+current (XQB2 carries 7.5 uA through XSH now). Not fixed within the runs allowed; putting IA and IB back at
+10 and 5 uA would keep the other changes at 37.5 / 29.2 ns (build/p4) and is the first thing to try.
+
+### The start-up now overshoots more at the fast corners
+Seen: with the 90 kohm pulse the supply current peaks at 1.29 and 1.37 times its final value at slow_hot
+and slow_cold (build/p4), but with IA and IB at 10 and 5 uA it reached 2.0 times at typ, 4.0 times (11 mA
+for about 5 ns) at fast_cold and 2.6 times at fast_hot, against 1.9, 2.6 and 1.9 before (build/p3); the
+committed cells' peaks at typ and the fast corners were not measured. Cause: the pulse holds ao low past
+the point where the loop would take over once pt_bias is fast. No row judges it; settling is 18 to 20 ns
+there.
