@@ -676,7 +676,7 @@ only to 0.55 V (slow_hot) while XNO, 24 um by 1 um, held the base line at vss, a
 before pt_bias's current rose (ib 5 uA at 10 ns, ga up at 14 ns). The loop then slewed ao from 0.64 V to
 0.18 V in 20 ns and back up to its 0.33 V, pulled up by IB (5 uA) alone, into about 0.6 pF, most of it the
 gates of XNO and XPO (36 um2 at L 1 um) rather than the 0.15 pF Miller capacitor. Cause: ao's own
-capacitance and its 5 uA pull-up, and a pulse timed at typ. Tried, in build/p2_* to build/p4 (slow_hot /
+capacitance and its 5 uA pull-up, and a pulse timed at typ. Tried, in build/p1_* to build/p4 (slow_hot /
 slow_cold, ns): the output stage at L 0.5 um with W/L kept, 55.5 / 51.2; with the pulse at 90 kohm as
 well, 46.9 / 42.9, and with XCC 0.1 pF, 37.5 / 29.2; XCC 0.1 pF or the longer pulse alone, 69.6 / 77.5
 and 57.5 / 50.9; pt_bias's kick at 60 fF, 64.9 / 58.9, not kept. With the pulse at 60 kohm the slow
