@@ -8,7 +8,7 @@ and a balanced pair of stacked NMOS dual-gate mixers multiplies the signal by it
 by the copy's inverse (lon), so that if1p - if1n follows the frequency offset while the self-mixing terms
 cancel. Every block is hand-written SPICE at transistor level on the IHP SG13G2 kit (npn13G2 in the LNA,
 sg13_lv MOS elsewhere, cap_cmim, rppd, rhigh and rsil passives, coils written inline with their Q-15
-series resistance), simulated in ngspice 45. The chain holds 106 transistors.
+series resistance), simulated in ngspice 45. The chain holds 108 transistors.
 
 This is the second form of the design, the balanced detector. Nothing is drawn yet: every row is
 simulated on the schematic, with estimated wire loads on the nets between blocks and on the RF nodes.
@@ -129,13 +129,13 @@ Currents at typical, 1.2 V, range lp, from the operating points of the runs name
 |---|---|---|---|---|
 | pt_bias | beta-multiplier constant-gm core, start-up kicked from EN, one output mirror a block | 12 MOS | 59 uA | startup, build/t_startup |
 | pt_oneshot | RC one-shot holding fast high for 0.17 to 0.23 us after EN | 7 MOS | none after fast | startup, build/su_* |
-| pt_lna | two npn13G2 common-emitter stages, the first on VSSA into 100 Ω, the second into tank1 with its Cmu neutralised by a winding on tank1's coil; class-AB bias loop whose reference RANGE doubles; RC start-up from EN | 2 npn, 14 MOS | 2.84 mA (lp) | startup, build/t_startup |
+| pt_lna | two npn13G2 common-emitter stages, the first on VSSA into 100 Ω, the second into tank1 with its Cmu neutralised by a winding on tank1's coil; class-AB bias loop that holds the first emitter's sense at a difference of two Vbe (VT ln 4 in lp, VT ln 16 in hg), so that gm holds over temperature and pt_bias's spread; RC start-up from EN | 5 npn, 11 MOS | 4.52 mA supply at the operating point (lp) | s11, build/r1_s11t of the rf3 worktree |
 | pt_phs | Ck from a into tank2, a differential resonator of two coupled coils (K 0.7) with lop and lon; a DC-blocked copy of a is rf; 5-bit banks on tank1 and, differentially, on tank2 | 9 MOS (switches) | none | phs_trim, build/t_phs_trim |
 | pt_core | balanced detector: two 12 um by 0.18 um dual-gate stacks on rf, lop and lon, PMOS loads over 300 Ω with a common-mode loop on their shared gate, a 10 kΩ transimpedance stage each side; vrf, vlo and the load gate filtered, the filters bypassed while fast | 26 MOS | 1.01 mA | core_dc, build/t_core_dc |
 | pt_lim | differential limiter on if1p - if1n, then an inverter on VDDD/VSSD | 18 MOS | 0.36 mA + 13 uA | lim, build/t_lim |
-| pt_servo | gm-C integrator on lim1 (fast phase, tapered) and lim2 (slow phase) into a differential current at srvp/srvn | 18 MOS | 0.09 mA | wake_offset less core and lim, build/t_wake_offset |
+| pt_servo | gm-C integrator on lim1 (fast phase, tapered) and lim2 (slow phase) into a differential current at srvp/srvn; vr at a diode's gate; the fast pair cut off in the slow phase | 20 MOS | 0.11 mA | wake_offset less core and lim, build/f_wake_offset_typ of the if3 worktree |
 
-Transistor count of the chain: 12 + 7 + 16 + 9 + 26 + 18 + 18 = 106 (plan: at most 110).
+Transistor count of the chain: 12 + 7 + 16 + 9 + 26 + 18 + 20 = 108 (plan: at most 110).
 
 ## Simulating the RF chain
 
