@@ -2,6 +2,7 @@
 * RF source from node rfb to rfa
 .include cells/pt_rx.spice
 .include benches/supply.inc
+.include benches/lna_nodeset.inc
 .option method=trap reltol=1e-4
 .param amp = {sqrt(8 * 50 * 10 ** ((pin - 30) / 10))}
 Xdut VDD VDDD VSS VSSA VSSD RFIN EN RANGE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 RXD pt_rx

@@ -82,14 +82,33 @@ Figures from the CI run of commit 05b8c32 in a clean clone (.ci/run, 2026-12-23 
 step_check prints each mean as it is measured and benches/post/step_check.py compares them (in the CI
 run of 4b3a64a a mean kept in an ngspice control variable came back as garbage, docs/failures.md).
 
+### Beyond the rows: -60 dBm in hg at every corner, and -40 dBm in lp
+
+`make corners RANGE=hg PIN=-60` (decode_hg at -60 dBm, the stretch row decode_hg60's input, which that row
+judges at typ only) on commit 4a20f95, build/corners_hg, 1264 s for the five corners side by side:
+
+| corner | payload errors | wake_us | step_mv | noise_margin_sigma | trim code | power_mw |
+|---|---|---|---|---|---|---|
+| typ | 0 | 0.408 | 2.61 | 1.86 | 14 | 8.76 |
+| slow_hot | 0 | 0.413 | 0.83 | 0.51 | 7 | 8.27 |
+| slow_cold | 0 | 0.411 | 1.60 | 1.40 | 7 | 5.81 |
+| fast_cold | 0 | 0.406 | 5.68 | 3.88 | 23 | 9.14 |
+| fast_hot | 1 (missed) | no wake (99) | 2.55 | 1.73 | 24 | 13.06 |
+
+At -60 dBm the stretch figure holds at four corners and misses at fast_hot by one payload bit; the noise
+margin is under 5 sigma at every corner there, as the step is a quarter of -50 dBm's. decode_lp at
+-40 dBm at typ (second review, case 4: a strong input in lp; build/strong_lp40, commit 4a20f95): 0 payload
+errors, wake 0.407 us, step 73.7 mV.
+
 ## Set-up
 
     make typ        # the main job: trim search, then wake and decode from enable at typical (RANGE=lp PIN=-50)
     make test       # pytest on the measurements (ptrx/), signals with known answers
 
 `make typ RANGE=hg PIN=-54`, `make corners RANGE=.. PIN=..` (the five corners), `make wake` (wake, ready
-and servo-error figures and build/wake.png) and `make stimulus` (regenerates benches/stim from
-ptrx.stimulus) are the other verbs. The later steps' targets (layout, extract, model, sweep, datasheet)
+and servo-error figures and build/wake.png), `make stimulus` (regenerates benches/stim from
+ptrx.stimulus) and `make crossings` (each block's shortest bench at the crossing corners, docs/crossings.md;
+not in CI) are the other verbs. The later steps' targets (layout, extract, model, sweep, datasheet)
 stop with a message that they are not built yet. The first `make` builds a Python environment in
 build/venv from requirements.txt.
 
@@ -184,6 +203,10 @@ From each run's start and end on this machine (8 cores), with other runs beside 
 | servo_loop | 6 s | build/t_servo_loop |
 | offset | 5 s a sample, 30 samples | build/t_offset |
 | lim | 3 s | build/t_lim |
+| servo_range | 2 s | build/sr_m2 |
+| decode_lp, decode_hg at slow_hot | 21.2 and 22.0 min (1272 s, 1318 s), side by side with up to six helpers' runs | build/m2_decode_lp_sh, build/m2_decode_hg_sh |
+| decode_hg at -60 dBm, five corners side by side (`make corners RANGE=hg PIN=-60`) | 21.1 min for all five (1264 s) | build/corners_hg |
+| the crossings (`make crossings`: nine benches at nine corners, six side by side) | 10.3 min (620 s) | build/signoff/pairedtank_crossings (run 3) |
 | core_balance | 2 s a sample, 30 samples | build/t_core_balance |
 
 CI: the run of commit 05b8c32 in a clean clone (.ci/run with an empty environment and no HOME) took
@@ -196,6 +219,7 @@ the ten decode runs of decode_lp and decode_hg first (22 minutes, eight side by 
 
 - docs/review.md: each finding of the design review, both rounds, with the run or test that answers it
   and its state.
+- docs/crossings.md: the crossing corners, their run and what was mended or listed.
 - docs/failures.md: each design failure met, with its cause and fix, and the attempts at missed limits.
 - docs/plots: wake and decode at typical in range lp (wake_lp.png, from build/dlp1), the servo's loop gain
   and wake (servo_loop.png, servo_wake.png), each made by `python3 -m ptrx.plots` from the run its title

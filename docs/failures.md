@@ -704,3 +704,12 @@ for about 5 ns) at fast_cold and 2.6 times at fast_hot, against 1.9, 2.6 and 1.9
 committed cells' peaks at typ and the fast corners were not measured. Cause: the pulse holds ao low past
 the point where the loop would take over once pt_bias is fast. No row judges it; settling is 18 to 20 ns
 there.
+
+### The chain's operating point lost at fast_hot after the trim search (cw_step, fast_hot)
+Seen: with pt_lna's two-Vbe bias loop, cw_step at fast_hot ended with "Transient op failed, timestep too
+small", trouble at the loop's npn diode XQA, in the operating point after the trim search's passes
+(build/pre_cw_step); the same operating point from a fresh start, at code 0 or code 24, converged
+(build/opt/r_base, build/opt/r_c24). Cause: Newton's path from the previous pass's solution, the same kind
+of failure as "The chain's operating point at fast_hot" above. Fix: benches/lna_nodeset.inc, a nodeset of
+the loop's output (ao 0.4 V, vbd 0.85 V) in cw.inc and decode.inc: the trim search and the hold then
+converge to the same point (build/opt/r_tsns: ao 0.40265468 V against 0.40265468 V from a fresh start).
