@@ -34,8 +34,9 @@ simulated on the schematic, with estimated wire loads on the nets between blocks
 
 Every row of the specification and the project's own rows, with the bench and figure that make it, at
 each corner the run measured (one column a corner); a mismatch row gives its samples' span or its
-statistic. Rows missed stand in signoff/pending with their
-reasons; lna_stability is missed after five recorded attempts (docs/failures.md).
+statistic; the state is signoff's, from the run's report.json. Rows missed stand in signoff/pending with
+their reasons; lna_stability is missed after five recorded attempts (docs/failures.md). The crossing
+corners are in docs/crossings.md.
 
 | row | bench.figure | limit | typ | slow_hot | slow_cold | fast_cold | fast_hot | state |
 |---|---|---|---|---|---|---|---|---|

@@ -597,6 +597,33 @@ gate rising to vdd through xpu and coupling into vc. The null at rest also moves
 while xs2's 20 % compensates a fixed 0.35 V. Next: a boost that outlasts the fast mirror's release, and a
 slow pair of longer L against dibl.
 
+### Attempt 3 (on branch if3, not yet in main)
+This attempt (commit c7b318f of the if3 worktree, runs in its build/) came after the CI run of this step had
+started, so main keeps attempt 2 and the rows wake_offset and servo_range_p stay pending on main; it goes in
+with the next CI run. The slow mirror's gate charge and the boosted null:
+Seen: the open note's suspect was not the cause. In a probe of the currents at fast_cold (build/x3/tr1) the
+fast mirror's output carries 1.3 pA after the fast phase, while at 0.40 us the slow mirror's diode carries
+16.0 nA to xs1's 12.1 nA: as the boost fades the pair's current falls back to rest, gs rises (0.2 V/us on
+about 18 fF) and the mirror copies that charge into vc, so both signs end negative. ts, held by xkt's 75 fF,
+keeps the pair 11.6 nA over its rest current at 0.40 us and stretches this tail. At slow_hot the boost is
+still 150 nA at 0.40 us, and its null lies above the rest null by 0.3 mV at 100 nA and 1.1 mV at 1 uA (op
+probes with an added tail current, build/x3/bn_*): ts falls while xs2's drain stays at vc (dibl), and the 20 %
+width ratio's offset grows with the inversion level. In the old cell this positive error and the negative gate
+charge cancelled at slow_hot only. Tried in probes: a quarter-size mirror (fast corners 0.10, slow_hot 0.33,
+build/x3/w_v1; with the 8 um pair the servo's own offset sigma at if1 went from 0.24 to 0.38 mV over 30 seeds,
+mm_base, mm_dv8); xkt at 10 fF (0.45 at fast_cold, the boost too short, w_k10); gp's filter halved (0.54 at
+fast_cold, w_v3); longer slow pairs of larger area (W 2 um L 8 um, W 1 um L 20 um: the boosted loop rang, its
+margin at 1 uA of boost falls to 37 degrees at fast_cold on the old cell, lp_*).
+Fix (kept on branch if3): xs1 and xs2 equal at 1 um by 8 um, the dibl offset set instead by xb2n (126 kohm, s2n 8 mV over
+s2p at typ), the mirror at 1 um by 1.4 um, and 45 fF across each 80 kohm of the slow divider. No transistor
+added. Figures (build/a3_*): resid_040_hs 0.083 typ, 0.150 slow_hot, 0.100 slow_cold, 0.077 fast_cold, 0.172
+fast_hot; range_p_hs / range_m_hs 0.011 / 0.137 typ, 0.012 / 0.161 slow_hot, 0.059 / 0.176 slow_cold, 0.010 /
+0.137 fast_cold, 0.119 / 0.099 fast_hot; pm_fast_deg 64.2, 75.9, 72.4, 47.8, 62.7 and pm_slow_deg 83.7 to 87.4
+in the same order; noise as before. Cost: offset_mv sigma 0.385 mV at typ against 0.317 (build/a3_offset_typ),
+from the smaller mirror, and its mean 0.26 mV lower, as the nominal null at typ moved by +0.19 mV when xb2n
+centred the corners. Open: fast_hot stays the tightest wake corner, where the boost lasts longest and the fast
+mirror's output leaks 0.35 nA into vc.
+
 ## The crossings and the servo's range: failures met
 
 ### The bias check stopped every bench at the crossing corners (crossings, first run)
@@ -713,3 +740,52 @@ small", trouble at the loop's npn diode XQA, in the operating point after the tr
 of failure as "The chain's operating point at fast_hot" above. Fix: benches/lna_nodeset.inc, a nodeset of
 the loop's output (ao 0.4 V, vbd 0.85 V) in cw.inc and decode.inc: the trim search and the hold then
 converge to the same point (build/opt/r_tsns: ao 0.40265468 V against 0.40265468 V from a fresh start).
+
+## pt_phs: flatness and the pedestal across the corners (on branch phs3, not yet in main)
+
+These attempts (commit 2748e9a of the phs3 worktree, runs in its build/) were made on the cells of 30939a4, before
+this step's pt_lna and pt_servo changes, and came after this step's CI run had started; main keeps the pt_phs of
+30939a4, and am_a, am_lo and late_carrier_pedestal stay pending on main. The placement below is fragile: it moves
+with tank1, which this step's pt_lna changed, so it goes in with a rerun of the detector at the five corners and
+the next CI run.
+
+Runs named build/x are exploration decks (the committed chain with a pt_phs variant, the corner's models by hand,
+no signoff): AC trim searches (build/x/v*, g_*, o_*) and detector transients with the stack currents probed
+(build/x/t*). Runs named build/a* and build/b0* are signoff sim runs of the benches.
+
+### What sets am_lo against am_a, and what the pedestal follows
+Seen: am_a 4.59 and 4.08 % at the fast corners, am_lo 4.24 and 4.33 % at the slow ones (CI). The signed figures
+(build/x/v00_base, the same as CI's) give am_lo - am_a = 2.6 + 0.52 r %, r being the trim's residual in degrees
+(lop against rf at 24.0 GHz less 90), at every corner: Ck's j w gives 1.7 %, the 1 mV that the VSS lead carries at
+24 GHz about 1 % (the detector takes a and lop from ground), and tank2's own slope 0.52 % a degree of r. The CI
+residuals sat near half a code (+2.3 to +2.9 deg, -2.2 at fast_hot), so am_lo - am_a was 3.9 to 4.1 % at four
+corners: no tank1 placement passes both rows there. The pedestal is the stacks' own: the RF-on step of
+i(XA2) - i(XB2) gives it all (build/x/t00_base, fast_hot). It falls 0.059 step a degree of r and half that a degree
+of lon's mirror phase, and does not follow lon's amplitude (-0.5 to -2.3 % changed nothing beyond that rule,
+build/x/t08_cct24, t09_cct33 against t01_c2dp at fast_hot). Its zero lies at r = +3.1 (typ), +4 (fast_cold), +4.9
+(fast_hot), +1.4 (slow_hot) and -0.4 deg (slow_cold): the core's own null over the corners, which pt_phs can only
+meet by where each corner's residual falls. So the pedestal wants r positive at the fast corners and am_lo wants
+it negative at the slow ones, and the residuals must be placed per corner.
+
+### Attempt 1: residuals placed by bank2's bit 4 (not kept)
+Tried: bank1 scaled to 0.65 of its steps with bits 3 and 4 below binary and 9 fF of fixed MIM on a (so that tank1
+moves with the cap corner as tank2 does), XCCT 1.64 pF (lop's tilt 0.4 % less), XC2D 21.9 fF, and bank2's bit 4
+23.5 fF (3.907 um) so that the fast corners' codes (27, bit 4 on) sit 2.4 deg above the slow ones' (10). AC of the
+chain gave am_a and am_lo within -1.8 to 1.7 % at the five corners (build/x/c1_cell). Seen: phs_trim monotonic 0
+at every corner, lsb_min -15 to -24 MHz (build/a1_trim_typ, _fast_hot, _fast_cold, _slow_hot, _slow_cold).
+Cause: bit 4's step fell below the sum of bits 0 to 3 (the 15 to 16 step). Fix: attempt 2; the detector was not run.
+
+### Attempt 2: residuals placed by bit 4 and bit 0's switch (kept on branch phs3)
+Tried: bank2's bit 4 24 fF (3.945 um, the 15 to 16 step kept at 50 to 170 MHz) and bit 0's switch 3.5 um instead of
+2 um, whose off capacitance moves the even codes (typ 18, slow 10) against the odd (fast 27); XC2D 21.6 fF; bank1 bit
+3 binary at 0.65, bit 4 0.77 of that, 9.2 fF fixed MIM on a; XCCT 1.64 pF. Seen (detector, build/a2_det_CORNER):
+am_a 0.13, 0.95, 1.70, 0.35, 0.28 %; am_lo 1.58, 1.41, 0.76, 1.70, 1.70 %; pedestal 0.202, 0.208, 0.153, 0.088,
+0.018 steps; step_cw 8.29, 12.6, 25.7, 2.03, 3.31 mV (typ, fast_hot, fast_cold, slow_hot, slow_cold). At reltol 1e-5
+the pedestal reads 0.164 (typ) and 0.169 (fast_hot) (build/x/t30_r5). phs_trim at every corner
+(build/a1b_trim_typ, build/a2_trim_CORNER): codes 18, 27, 27, 10, 10, residual +0.1 to +1.8 deg, monotonic, range
+3.26 to 3.47 GHz, spare 4 to 13, LSB at the code 108.7 (typ), 90.5 (fast), 122 to 124 MHz (slow), phase move 8.4 to
+8.9 deg, mirror within -1.3 deg and -1.3 %. Open: the placement holds the fast corners' residual 0.4 deg from the
+next code, past which the pedestal at fast_hot jumps to about 0.45 step, and the margins are 0.3 % and 0.04 step;
+any change of tank1 (pt_lna) or of the core's loading moves them, so the detector is to be rerun at the five corners
+after such a change. The LSB at the fast corners' code fell from 99 to 90.5 MHz (the higher code) and the
+alternate steps are 46 to 54 MHz against 83 to 86 before.

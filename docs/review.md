@@ -10,8 +10,8 @@ given, on the design as committed unless the run's note in docs/failures.md says
 
 | id | finding (short) | answered by | state |
 |---|---|---|---|
-| R1 | servo state at packet 1: pedestal, taper, adverse alignment | detector prints pedestal_steps (rows pedestal, 2 steps, and late_carrier_pedestal, 0.25 step); decode_lp/hg print servo_err_hs, errors and wake_us at every corner; the beacon keeps the adverse alignment; wake_offset injects +-3 sigma of the open-loop balance (row wake_offset, 0.2 half step at 0.40 us) | open: wake_offset 0.158 typ, 0.189 slow_hot, 0.054 slow_cold, 0.206 fast_cold, 0.269 fast_hot (build/wo_m1, after pt_servo's vr diode and pt_core's pg kick); pedestal 0.053 to 0.19 step, 0.438 at fast_hot (build/pre_detector); decode_lp and decode_hg keep servo_err_hs under 0.35 half step at slow_hot (build/m2_decode_*_sh) |
-| R2 | amplitude turned into a false step | detector prints am_a_pct, am_lo_pct; phs_trim prints them from AC (rows am_a, am_lo: 2 %) | open: am_a 3.92 and 3.76 % at the fast corners, am_lo 2.1 to 4.0 % at four corners (build/pre_detector); the crossings the same (docs/crossings.md) |
+| R1 | servo state at packet 1: pedestal, taper, adverse alignment | detector prints pedestal_steps (rows pedestal, 2 steps, and late_carrier_pedestal, 0.25 step); decode_lp/hg print servo_err_hs, errors and wake_us at every corner; the beacon keeps the adverse alignment; wake_offset injects +-3 sigma of the open-loop balance (row wake_offset, 0.2 half step at 0.40 us) | open: wake_offset 0.158 typ, 0.189 slow_hot, 0.054 slow_cold, 0.206 fast_cold, 0.269 fast_hot (build/wo_m1, after pt_servo's vr diode and pt_core's pg kick); pedestal 0.053 to 0.19 step, 0.438 at fast_hot (build/pre_detector); decode_lp and decode_hg keep servo_err_hs under 0.35 half step at slow_hot (build/m2_decode_*_sh); pt_servo's attempt 3 on branch if3, not yet in main, gives wake_offset 0.077 to 0.172 (docs/failures.md) |
+| R2 | amplitude turned into a false step | detector prints am_a_pct, am_lo_pct; phs_trim prints them from AC (rows am_a, am_lo: 2 %) | open: am_a 3.92 and 3.76 % at the fast corners, am_lo 2.1 to 4.0 % at four corners (build/pre_detector); the crossings the same (docs/crossings.md); pt_phs's attempt 2 on branch phs3, not yet in main, met both and the pedestal on the cells before this step's pt_lna change (docs/failures.md) |
 | R3 | trim range and LSB | every chain bench prints trim_code, trim_spare, trim_dev_deg; row trim_spare_lp (>= 2); phs_trim prints range, LSB and monotonicity | answered at the schematic: codes 7 (slow corners), 14 (typ), 23 and 24 (fast corners), spare 7 to 14; range 3.23 to 3.43 GHz, monotonic (build/c_phs_trim_*); LSB 109 MHz mean at typ (build/t_phs_trim); extracted core not built |
 | R4 | a zero-current bias passes benches unearned | benches/bias_check.inc after every operating point (ibias_ua, an error outside +-10 % of the corner's nominal); startup measures preset to 99, the ramp timed from 95 % of VDD; fault no_startup must fail bias_startup | answered: 9.60 uA at typ (every bench's log); the fault, regenerated for the present pt_bias, leaves settle_us at 1.87 us at typ and 99 at slow_cold (build/fault_no_startup_typ, build/fault_no_startup_slow_cold) |
 | R5 | decoupling leaks in power-down | cap_cmim only; pdn at fast_hot; fault no_lna_pdn must fail pdn_current | answered: idd_ua 1.049 uA at fast_hot (build/pdn_fh); the fault (the LNA's power-down clamp dropped) gives 8171 uA (build/fault_no_lna_pdn_fh) |
