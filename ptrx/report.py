@@ -84,7 +84,7 @@ def table(rows, values, states, corners):
                 nums = [v for _, v in hits if v is not None]
                 span = f"{min(nums):.4g} to {max(nums):.4g}, " if nums else ""
                 cells.append(f"{span}{len(hits)} samples")
-        state = states.get(row["name"], "not in the report")
+        state = states.get(row["name"], "stretch, not judged" if row.get("stretch") else "not in the report")
         kind = " (stretch)" if row.get("stretch") else ""
         lines.append(f"| {row['name']}{kind} | {row.get('figure', '')} | {limit_text(row)} | " + " | ".join(cells) + f" | {state} |")
     return "\n".join(lines)

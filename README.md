@@ -44,41 +44,44 @@ corners are in docs/crossings.md.
 | decode_hg | decode_hg.errors | <= 0 bits | 0 | 0 | 0 | 0 | 0 | met |
 | decode_lp_typ | decode_lp.errors | <= 0 bits | 0 |  |  |  |  | met |
 | decode_hg_typ | decode_hg.errors | <= 0 bits | 0 |  |  |  |  | met |
-| s11_hg | s11.s11_hg_db | <= -8 dB | -16.92 | -24.06 | -20.19 | -12.94 | -14.2 | met |
-| s11_lp | s11.s11_lp_db | <= -6 dB | -14.15 | -15.17 | -13.94 | -13.02 | -13.41 | met |
-| if_step | decode_lp.step_mv | >= 1 mV | 8.212 | 2.103 | 3.295 | 23.62 | 10.42 | met |
-| offset_sigma (stretch) | offset.offset_mv | (sigma of 30 samples) mV | 0.3641 (sigma of 30 samples) |  |  |  |  | met |
-| wake_lp | decode_lp.wake_us | <= 0.7 us | 0.4074 | 0.4099 | 0.4098 | 0.4057 | 0.4061 | met |
-| wake_hg | decode_hg.wake_us | <= 0.7 us | 0.4073 | 0.4098 | 0.4096 | 0.4057 | 0.4061 | met |
-| pdn_current | pdn.idd_ua | <= 2 uA |  |  |  |  | 1.049 | met |
-| power_lp | decode_lp.power_mw | <= 6.0 mW | 5.162 |  |  |  |  | met |
-| power_hg | decode_hg.power_mw | <= 9.6 mW | 8.249 |  |  |  |  | met |
-| lna_stability | lna_stab.mu_min | >= 1 | 1.03 | 1.091 | 1.085 | 0.9433 | 0.9613 | missed |
-| servo_pm_fast | servo_loop.pm_fast_deg | >= 45 deg | 62.23 | 74.01 | 70.82 | 46.11 | 61.61 | met |
-| servo_pm_slow | servo_loop.pm_slow_deg | >= 45 deg | 85.5 | 87.17 | 86.43 | 83.06 | 85.24 | met |
-| bias_startup | startup.settle_us | <= 0.3 us | 0.03447 | 0.04002 | 0.04054 | 0.02996 | 0.02971 | met |
-| model_fit | model.err_pct | <= 10 % |  |  |  |  |  | no figure |
-| decode_hg60 (stretch) | decode_hg60.errors | <= 0 bits | 0 |  |  |  |  | met |
-| lna_nf (stretch) | lna_nf.nf_db | <= 6 dB | 3.624 | 4.698 | 3.723 | 2.82 | 3.678 | met |
-| step_check_step | step_check.step_err_pct | <= 3 % | 0.889 |  |  | 0.5263 |  | met |
-| step_check_centre | step_check.centre_shift_hs | <= 0.1 half steps | 0.07934 |  |  | 0.08397 |  | met |
-| step_typ | decode_lp.step_mv | >= 6 mV | 8.212 |  |  |  |  | met |
-| step_cw | cw_step.step_cw_mv | >= 3 mV | 8.042 | 2.006 | 3.245 | 23.41 | 10.45 | missed |
-| step_cw_typ | cw_step.step_cw_mv | >= 3 mV | 8.042 |  |  |  |  | met |
-| noise_margin_lp | decode_lp.noise_margin_sigma | >= 5 sigma | 5.915 | 1.546 | 2.827 | 17.48 | 7.286 | missed |
-| noise_margin_hg | decode_hg.noise_margin_sigma | >= 5 sigma | 6.959 | 1.896 | 3.816 | 20.14 | 7.553 | missed |
-| pedestal | detector.pedestal_steps | <= 2 steps | 0.05415 | 0.07393 | 0.1848 | 0.0986 | 0.4384 | met |
-| late_carrier_pedestal | detector.pedestal_steps | <= 0.25 steps | 0.05415 | 0.07393 | 0.1848 | 0.0986 | 0.4384 | missed |
-| am_a | detector.am_a_pct | <= 2 % | 1.652 | 0.1892 | 0.2531 | 4.585 | 4.075 | missed |
-| am_lo | detector.am_lo_pct | <= 2 % | 2.22 | 4.24 | 4.333 | 0.7012 | 2.549 | missed |
+| s11_hg | s11.s11_hg_db | <= -8 dB | -16.48 | -20.11 | -19.88 | -13.32 | -14.27 | met |
+| s11_lp | s11.s11_lp_db | <= -6 dB | -14.91 | -19.35 | -16.51 | -12.27 | -13.23 | met |
+| if_step | decode_lp.step_mv | >= 1 mV | 9.147 | 3.522 | 5.383 | 18.02 | 9.392 | met |
+| offset_sigma (stretch) | offset.offset_mv | (sigma of 30 samples) mV | 0.3166 (sigma of 30 samples) |  |  |  |  | stretch, not judged |
+| wake_lp | decode_lp.wake_us | <= 0.7 us | 0.4074 | 0.4101 | 0.4095 | 0.4058 | 0.4062 | met |
+| wake_hg | decode_hg.wake_us | <= 0.7 us | 0.4074 | 0.41 | 0.4094 | 0.4058 | 0.4061 | met |
+| pdn_current | pdn.idd_ua | <= 2 uA |  |  |  |  | 0.9473 | met |
+| power_lp | decode_lp.power_mw | <= 6.0 mW | 5.432 |  |  |  |  | met |
+| power_hg | decode_hg.power_mw | <= 9.6 mW | 8.748 |  |  |  |  | met |
+| lna_stability | lna_stab.mu_min | >= 1 | 1.03 | 1.061 | 1.068 | 0.9776 | 0.9787 | missed |
+| servo_pm_fast | servo_loop.pm_fast_deg | >= 45 deg | 62.74 | 74.97 | 70.96 | 45.95 | 60.88 | met |
+| servo_pm_slow | servo_loop.pm_slow_deg | >= 45 deg | 85.52 | 87.1 | 86.4 | 83.16 | 85.23 | met |
+| bias_startup | startup.settle_us | <= 0.3 us | 0.03438 | 0.0399 | 0.04045 | 0.03 | 0.02952 | met |
+| model_fit | model.err_pct | <= 10 % |  |  |  |  |  | missed |
+| decode_hg60 (stretch) | decode_hg60.errors | <= 0 bits | 0 |  |  |  |  | stretch, not judged |
+| lna_nf (stretch) | lna_nf.nf_db | <= 6 dB | 3.558 | 4.415 | 3.507 | 2.883 | 3.694 | stretch, not judged |
+| step_check_step | step_check.step_err_pct | <= 3 % | 0.1209 |  |  | 1.013 |  | met |
+| step_check_centre | step_check.centre_shift_hs | <= 0.1 half steps | 0.07276 |  |  | 0.08534 |  | met |
+| step_typ | decode_lp.step_mv | >= 6 mV | 9.147 |  |  |  |  | met |
+| step_cw | cw_step.step_cw_mv | >= 3 mV | 8.972 | 3.418 | 5.099 | 17.88 | 9.408 | met |
+| step_cw_typ | cw_step.step_cw_mv | >= 3 mV | 8.972 |  |  |  |  | met |
+| noise_margin_lp | decode_lp.noise_margin_sigma | >= 5 sigma | 6.611 | 2.686 | 4.664 | 12.99 | 6.518 | missed |
+| noise_margin_hg | decode_hg.noise_margin_sigma | >= 5 sigma | 7.312 | 2.336 | 5.372 | 15.9 | 6.901 | missed |
+| pedestal | detector.pedestal_steps | <= 2 steps | 0.05297 | 0.07672 | 0.1896 | 0.1035 | 0.4383 | met |
+| late_carrier_pedestal | detector.pedestal_steps | <= 0.25 steps | 0.05297 | 0.07672 | 0.1896 | 0.1035 | 0.4383 | missed |
+| am_a | detector.am_a_pct | <= 2 % | 1.754 | 0.3691 | 0.1596 | 3.922 | 3.761 | missed |
+| am_lo | detector.am_lo_pct | <= 2 % | 2.128 | 3.735 | 3.962 | 0.03536 | 2.22 | missed |
 | trim_spare_lp | decode_lp.trim_spare | >= 2 codes | 14 | 7 | 7 | 8 | 7 | met |
 | decode_late_typ | decode_late.errors | <= 0 bits | 0 |  |  |  |  | met |
 | decode_strong_typ | decode_strong.errors | <= 0 bits | 0 |  |  |  |  | met |
-| wake_offset | wake_offset.resid_040_hs | <= 0.2 half steps | 0.1691 | 5.428 | 8.051 | 0.1959 | 0.6857 | missed |
-| lna_settle | startup.lna_settle_ns | <= 50 ns | 37.15 to 44.27, 30 samples |  |  |  |  | met |
+| wake_offset | wake_offset.resid_040_hs | <= 0.2 half steps | 0.158 | 0.1888 | 0.05435 | 0.2061 | 0.2688 | missed |
+| servo_range_p | servo_range.range_p_hs | <= 0.2 half steps | 0.07936 | 0.02951 | 0.01602 | 0.1226 | 0.2097 | missed |
+| servo_range_m | servo_range.range_m_hs | <= 0.2 half steps | 0.1025 | 0.1821 | 0.1574 | 0.05569 | 0.05793 | met |
+| lna_settle | startup.lna_settle_ns | <= 50 ns | 17.28 to 18.53, 30 samples |  |  |  |  | met |
+| lna_settle_nominal | startup.lna_settle_ns | <= 50 ns | 17.73 | 30.8 | 23.83 | 19.93 | 18.32 | met |
 | balance_sigma | core_balance.balance_ua | <= 8 (sigma of 30 samples) uA | 6.877 (sigma of 30 samples) |  |  |  |  | met |
 
-Figures from the CI run of commit 05b8c32 in a clean clone (.ci/run, 2026-12-23 10:01 to 10:53, SIGNOFF OPEN); generated by `python3 -m ptrx.report` from its spec/values.csv.
+Figures from the CI run of commit 6a3e488 in a clean clone (.ci/run, 2026-12-23 18:16, 72 minutes, SIGNOFF OPEN); generated by `python3 -m ptrx.report` from its spec/values.csv, states from its report.json.
 
 step_check prints each mean as it is measured and benches/post/step_check.py compares them (in the CI
 run of 4b3a64a a mean kept in an ngspice control variable came back as garbage, docs/failures.md).
@@ -210,11 +213,12 @@ From each run's start and end on this machine (8 cores), with other runs beside 
 | the crossings (`make crossings`: nine benches at nine corners, six side by side) | 10.3 min (620 s) | build/signoff/pairedtank_crossings (run 3) |
 | core_balance | 2 s a sample, 30 samples | build/t_core_balance |
 
-CI: the run of commit 05b8c32 in a clean clone (.ci/run with an empty environment and no HOME) took
-52 minutes on 8 cores, 3011 s of it in the specification's rows and 121 s in the three planted faults,
-against the plan's 75-minute limit (aim 45); its verdict is SIGNOFF OPEN (everything that failed is on
-signoff/pending). The run of 4b3a64a took 50 minutes. signoff starts the runs in the order of the rows:
-the ten decode runs of decode_lp and decode_hg first (22 minutes, eight side by side).
+CI: the run of commit 6a3e488 in a clean clone (.ci/run with an empty environment and no HOME) took
+72 minutes on 8 cores, 4196 s of it in the specification's rows, against the plan's 75-minute limit (aim 45);
+its verdict is SIGNOFF OPEN (everything that failed is on signoff/pending). For its first 35 minutes two
+helpers' ngspice runs shared the cores (load 9 to 10), and the ten decode runs of the first wave took 32
+minutes against 22 in the run of 05b8c32, which took 52 minutes alone. signoff started the runs in the
+order of the rows: the ten decode runs first, step_check's two behind them.
 
 ## Documents
 
