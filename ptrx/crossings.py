@@ -15,6 +15,8 @@ CI never runs this configuration (it lies outside signoff/); `make crossings` do
 import sys
 import tomllib
 
+from ptrx import report
+
 CONFIG = "signoff/pairedtank.toml"
 BENCHES = ["startup", "servo_loop", "servo_range", "lim", "phs_trim", "s11", "lna_stab", "detector", "wake_offset"]
 
@@ -55,12 +57,6 @@ def load(path):
         return tomllib.load(fh)
 
 
-def rows_of(cfg):
-    """The rows of a configuration and of what it includes, in order."""
-    rows = rows_of(load(cfg["include"])) if "include" in cfg else []
-    return rows + list(cfg.get("spec", []))
-
-
 def value(v):
     """A TOML literal for a string, number, bool or a list of strings."""
     if isinstance(v, bool):
@@ -96,7 +92,7 @@ def render(config=CONFIG):
     benches = {b["name"]: b for b in cfg["bench"]}
     for name in BENCHES:
         out += table("[[bench]]", benches[name].items())
-    for row in rows_of(cfg) + BUDGETS:
+    for row in report.load_rows(config) + BUDGETS:
         if row["figure"].split(".")[0] in BENCHES and "samples" not in row:
             out += table("[[spec]]", [(k, row.get(k)) for k in ROW_KEYS])
     return "\n".join(out).rstrip("\n") + "\n"

@@ -5,7 +5,8 @@
 RUN_DIR is the run's build/signoff/NAME folder. Every row of the configuration (default
 signoff/pairedtank.toml, with the locked limits it includes) gets a line: its limit, its figure at each
 corner of the configuration, and the state that signoff's report.json gives the row (this script judges
-nothing itself; a row the report does not list reads 'not in the report'). The run's name is printed
+nothing itself; a stretch row, which the report lists only as a note, reads 'stretch, not judged', and
+any other row it does not list 'not in the report'). The run's name is printed
 under the table, so each figure names the run that made it.
 """
 import csv
