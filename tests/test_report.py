@@ -50,3 +50,18 @@ def test_corners_come_from_the_configuration():
     rows, corners = report.load_config()
     assert corners == CORNERS
     assert any(r["name"] == "decode_lp" for r in rows)
+
+
+def test_a_note_follows_the_state(tmp_path):
+    csv_path = tmp_path / "values.csv"
+    csv_path.write_text("row,where,value,unit,netlist\n" "a,typ,0,bits,schematic\n")
+    notes_path = tmp_path / "notes.toml"
+    notes_path.write_text('[a]\nnote = "only without noise"\n')
+    text = report.table([{"name": "a", "max": 0}], report.read_values(csv_path), {"a": "met"}, CORNERS,
+                        report.read_notes(notes_path)).splitlines()
+    assert text[2] == "| a |  | <= 0 | 0 |  |  |  |  | met; only without noise |"
+
+
+def test_the_notes_file_names_rows_of_the_configuration():
+    names = {r["name"] for r in report.load_rows()}
+    assert set(report.read_notes()) <= names
