@@ -135,11 +135,11 @@ fails on SIGNOFF FAIL or ERROR.
 
 | pin | what |
 |---|---|
-| VDD | 1.08 to 1.32 V: LNA, mixer, IF, servo, bias; every figure with 1 nH and 0.2 Ω in series |
-| VDDD | same range, the limiter's CMOS output stage alone; 1 nH and 0.2 Ω in every figure |
+| VDD | 1.08 to 1.32 V: LNA, mixer, IF, servo, bias |
+| VDDD | same range, the limiter's CMOS output stage alone |
 | VSS | ground of everything but the LNA's first emitter and the output stage; a bump of its own, every figure with 50 pH from VSS to ground, which the detector's step leans on |
-| VSSA | the LNA's first-stage emitter return and its input network, a bump of its own (50 pH in every figure) |
-| VSSD | ground of the limiter's CMOS output stage, paired with VDDD; 1 nH and 0.2 Ω to ground in every figure |
+| VSSA | the LNA's first-stage emitter return and its input network, a bump of its own |
+| VSSD | ground of the limiter's CMOS output stage, paired with VDDD |
 | RFIN | 50 Ω input, DC-blocked inside |
 | EN | CMOS; low is power-down. Drive it as an edge of 10 ns or less with VDD already up, and hold it low at least 1.5 us before it rises again: pt_oneshot's fast phase is then within 1.3 % of a first enable's at the five corners (build/en_relow). A shorter power-down or a slower rise shortens or skips the fast phase: after 0.1 us low there is none at the slow corners, and with a 1 us rise, or EN tied to VDD while VDD ramps, none at any corner. The wake row (0.7 us) is measured after a full fast phase; without one the wake can exceed 0.7 us (not measured here) |
 | RANGE | CMOS; 0 = lp, 1 = hg (LNA bias doubled) |

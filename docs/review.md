@@ -64,7 +64,6 @@ given, on the design as committed unless the run's note in docs/failures.md says
 | the servo's range against nominal plus 5 sigma at every corner | servo_range (rows servo_range_p, servo_range_m) | met within 0.2 half step but for 0.210 at fast_hot (build/pre_servo_range) |
 | decode_hg at -60 dBm at every corner | `make corners RANGE=hg PIN=-60` (build/corners_hg, commit 4a20f95) | 0 errors at four corners, 1 at fast_hot (README) |
 
-
 ## Documents (issue "Documents: decode at slow_hot counts no noise, the network behind the figures, and the least power-down time")
 
 | finding | answered by | state |
